@@ -1,0 +1,46 @@
+# MEISA build, benches and checks
+
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONTROLLER := rtl/meisa_clock_gate.sv rtl/meisa_column_search.sv rtl/meisa_ctrl.sv
+COSIM := build/rtl/macro_cosim.vvp build/rtl/meisa_ctrl_cosim.vvp
+CORNER ?= tt
+
+.PHONY: all rtl sim test check pending trim-corners clean
+
+all: rtl
+
+rtl: $(COSIM)
+
+# d_cosim images for ngspice's Icarus bridge
+build/rtl/macro_cosim.vvp: $(CONTROLLER) benches/cosim/macro_sequence.sv benches/cosim/macro_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/meisa_ctrl_cosim.vvp: $(CONTROLLER) rtl/meisa_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+# the main job: the whole macro on transistors at one corner
+sim: rtl
+	signoff sim signoff/meisa.toml macro --corner $(CORNER)
+
+test: rtl
+	tclsh tests/all.tcl
+
+check: test
+	@for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending || echo "none"
+
+# sense amplifier trim step and range at the five corners, recorded in doc/trim_corners.md
+trim-corners:
+	tclsh benches/trim_corners.tcl
+
+clean:
+	rm -rf build

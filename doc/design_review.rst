@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases through it by hand.
+Each row below is a fault they showed, with what was done about it. A second set of cases (S1 to S3)
+came from a later reading of the plan and the specification. Status is as of the runs named in the
+README's results table; figures are from schematic runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - R1
+     - The trim LSB was stated per unit, but code k gives 2k - 31 units, so a step is two units and
+       a 3 mV unit leaves about 5.7 mV of residual against the 4 mV limit.
+     - high
+     - The step, not the unit, is held to 3 mV where it is largest.
+     - offset bench prints step_mv beside trimmed_mv at five corners and 20 samples; trim
+       characterisation in doc/trim_corners.md.
+   * - R2
+     - The step follows the first stage's gain and moves 2 to 4 times over the corners, and a
+       2 um by 0.13 um input pair has about 11 mV of offset sigma, which the range cannot cover.
+     - high
+     - Step bounded at its largest corner, range at its smallest; input devices of at least
+       1.5 um2 each; the step and range simulated at codes 0, 15, 16 and 31 at five corners first.
+     - ``make trim-corners``, recorded in doc/trim_corners.md; offset rows trimmed_mv and
+       code_margin.
+   * - R3
+     - The whole-macro run was budgeted at 15 minutes a corner, which the transistor count does
+       not allow.
+     - high
+     - Budget 25 minutes a corner, time a short run at ss first, aim planted faults at one-run rows.
+     - CPU time of each bench in the README. The first short macro runs stalled in Icarus under
+       d_cosim, so the co-simulation moved to Verilator (doc/failures.md).
+   * - R4
+     - About 110 ungated controller flip-flops add about 0.39 mW, which the transistor figure does
+       not count.
+     - high
+     - The controller's whole clock is gated once ready rises (rtl/meisa_clock_gate.sv).
+     - The flow's power report and the goal on the sum are not built yet (signoff/pending).
+   * - R5
+     - wl_en timed from the register outputs pulses the previous word's wordline in a
+       back-to-back access.
+     - medium
+     - wl_en and wr_en come through a replica register and address buffer plus a margin cell.
+     - timing bench prints previous_wl_v (write word 3, write word 2, read word 3).
+   * - R6
+     - A strike on a cell while a wordline is up moves charge onto a floating bitline and spoils
+       that read.
+     - medium
+     - No sizing cures it. Listed in the datasheet as a known limitation for the later scrub read.
+     - seu bench prints droop_mv and droop_read_ok for a strike on an unselected cell during a read.
+   * - R7
+     - sa_out taken ahead of the SR latch reads the precharge level on every edge.
+     - low
+     - sa_out is the SR latch output, which also drives dout.
+     - macro bench prints each column's calibrated code.
+   * - R8
+     - The untrimmed offset measured at the reset code carries one unit of trim in the same
+       direction for every sample.
+     - low
+     - The untrimmed offset is the mean of the offsets at codes 15 and 16.
+     - offset bench and tests/test_offset.tcl.
+   * - R9
+     - A 1.14 um cap_cmim square is under the MIM.f area, and 31 units load each latch output
+       with about 50 fF.
+     - low
+     - 1.145 um units, a 0.35 ns resolve budget and a latch sized for the load.
+     - DRC of the drawn slice (not drawn yet); timing bench prints sae_to_out_ns.
+   * - R11
+     - The sae chain was to be sized at ss, but the split was thought to build slowest at fs.
+     - low
+     - In this PDK fs has the fast NMOS (mos_fs), so the split builds slowest at ss, -40 C. The
+       chain was checked at every corner.
+     - macro bench prints split_mv at five corners; timing bench prints split_at_sae_mv.
+   * - S1
+     - A 50 fC strike on qn of a selected cell while its wordline is up was thought to flip the
+       cell for good.
+     - high
+     - Cell-level runs at five corners keep the state for strikes at 1.3 to 5.0 ns into the
+       wordline pulse; only the read in progress is spoiled (R6).
+     - seu bench row window_recovered: three strikes on the selected cell inside the wordline
+       pulse, each followed by a read.
+   * - S2
+     - A write sampled on the edge that raises ready would start after calibration with precharge
+       only just released.
+     - medium
+     - The ce register captures ce AND ready, and ready is low through reset, so an access sampled
+       before ready never starts.
+     - Core netlist (xce_gate). A bench that issues an access on that edge is not built yet.
+   * - S3
+     - Calibration on held bitlines never sees the amplifier's kickback onto floating bitlines.
+     - medium
+     - A calibration cycle is a read with no wordline: precharge and equalize release and the
+       bitlines float when sae fires.
+     - offset bench measures on released bitlines loaded by the whole column.

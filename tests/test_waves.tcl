@@ -1,0 +1,45 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+source [file join $::project benches lib waves.tcl]
+
+set cases [file join $::project tests cases]
+set ramp [waves::read [file join $cases waves_ramp.txt]]
+set times [waves::column $ramp time]
+
+test waves-at "interpolates between points" -body {
+    format %.3f [waves::at $times [waves::column $ramp v(a)] 0.25e-9]
+} -result 0.300
+
+test waves-rise "finds a rising crossing" -body {
+    format %.3e [waves::crossing $times [waves::column $ramp v(a)] 0.6 rise 0 2e-9]
+} -result 5.000e-10
+
+test waves-fall "finds a falling crossing, not the rising one" -body {
+    format %.3e [waves::crossing $times [waves::column $ramp v(a)] 0.3 fall 0 2e-9]
+} -result 1.750e-09
+
+test waves-window "a crossing outside the window is not found" -body {
+    waves::crossing $times [waves::column $ramp v(a)] 0.6 rise 0.6e-9 1.5e-9
+} -returnCodes error -match glob -result "no rise*"
+
+test waves-outside "a time past the run is an error" -body {
+    waves::at $times [waves::column $ramp v(a)] 3e-9
+} -returnCodes error -match glob -result "*outside the run*"
+
+test waves-missing-vector "a missing vector is an error" -body {
+    waves::column $ramp v(c)
+} -returnCodes error -match glob -result "no vector*"
+
+test waves-missing-file "a missing file is an error" -body {
+    waves::read [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result "no waveform file*"
+
+test waves-short-row "a short row is an error" -body {
+    waves::read [file join $cases waves_garbled.txt]
+} -returnCodes error -match glob -result "*has 2 values, not 3"
+
+test waves-text "a word that is no number is an error" -body {
+    waves::read [file join $cases waves_text.txt]
+} -returnCodes error -match glob -result "*is no number"
+
+cleanupTests
