@@ -12,10 +12,6 @@ namespace eval offset {
     variable steps 10
     variable fine_steps 7
 
-    # The controller in d_cosim stalls ngspice at its clock gate, so the bench runs
-    # the controller's search itself until that is cured (calibration = controller).
-    variable calibration bench
-
     variable measured
 }
 
@@ -159,62 +155,6 @@ meas tran trim4_v find v(trim4) at=339n
     return [offset::code $text]
 }
 
-# Decisions that a controller would sample, one a cycle at a forced code on equal
-# bitlines: precharge, release at 0.2 ns, sae 1 ns later, sa_out read before the
-# next rising edge.
-proc offset::cycles {code count} {
-    set body [offset::column]
-    append body "
-vpre pre_source 0 pulse(0 {vdd} 0.2n 50p 50p 4.95n 10n)
-xpre pre_n pre_source vdd_bench 0 sg13g2_buf_2
-vsae sae_source 0 pulse(0 {vdd} 1.2n 50p 50p 3.75n 10n)
-xsae sae sae_source vdd_bench 0 sg13g2_buf_4
-[offset::trim_drivers $code]
-.control
-save v(sa_out) v(vdd)
-tran 10p [expr {10 * $count}]n 0 50p
-meas tran supply_v find v(vdd) at=9.9n
-"
-    for {set cycle 0} {$cycle < $count} {incr cycle} {
-        append body "meas tran cycle${cycle}_v find v(sa_out) at=[expr {10 * $cycle + 9.9}]n\n"
-    }
-    append body ".endc\n"
-    set text [sim::run cycles_$code $body]
-    set decisions {}
-    for {set cycle 0} {$cycle < $count} {incr cycle} {
-        lappend decisions [offset::side $text cycle${cycle}_v]
-    }
-    return $decisions
-}
-
-# 1 when most of the decisions favour bl
-proc offset::majority {decisions} {
-    if {[llength $decisions] != 5} {
-        error "majority of [llength $decisions] decisions, not 5"
-    }
-    set ones 0
-    foreach decision $decisions {
-        if {$decision ne "0" && $decision ne "1"} {
-            error "decision '$decision' is no logic level"
-        }
-        incr ones $decision
-    }
-    expr {$ones >= 3}
-}
-
-# The controller's search run from the bench: MSB first, six cycles a trial code,
-# the first decision dropped, the bit kept where most of the rest favour bl.
-proc offset::search {} {
-    set code 0
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$code | (1 << $bit)}]
-        if {[offset::majority [lrange [offset::cycles $trial 6] 1 end]]} {
-            set code $trial
-        }
-    }
-    return $code
-}
-
 proc offset::trim_drivers {code} {
     set text ""
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -260,9 +200,10 @@ meas tran out_v find v(sa_out) at=4.9n
 }
 
 # Input-referred offset in mV at a code: the bitline split, sampled as sae starts
-# to rise, where the decision flips. Positive means bl must sit above blb. The
-# bracket is given in mV of split and turned into settings by the coupling gain,
-# which a wide search measures first.
+# to rise, where the decision flips. Positive means bl must sit above blb. A
+# narrow bracket, given in mV of split, is turned into settings by the coupling
+# gain that the first wide search measured, and a narrow bracket that holds no
+# flip falls back to the wide one.
 proc offset::at {code {around ""}} {
     variable measured
     variable reach
@@ -270,22 +211,31 @@ proc offset::at {code {around ""}} {
     variable fine_steps
     variable gain
     set measured [dict create]
-    if {$around eq ""} {
-        set result [bisect::search [list offset::decide $code] -$reach $reach $steps]
-        set gain [expr {([dict get $measured $reach] - [dict get $measured -$reach]) / (2.0 * $reach)}]
-    } else {
+    if {$around ne ""} {
         lassign $around low high
-        set result [bisect::search [list offset::decide $code] \
-            [expr {1e-3 * $low / $gain}] [expr {1e-3 * $high / $gain}] $fine_steps]
+        set decide [list offset::decide $code]
+        if {![catch {bisect::search $decide [expr {1e-3 * $low / $gain}] [expr {1e-3 * $high / $gain}] $fine_steps} result]} {
+            return [offset::between $result]
+        }
+        if {![string match "no flip*" $result]} {
+            error $result
+        }
     }
+    set result [bisect::search [list offset::decide $code] -$reach $reach $steps]
+    set gain [expr {([dict get $measured $reach] - [dict get $measured -$reach]) / (2.0 * $reach)}]
+    return [offset::between $result]
+}
+
+# Measured split halfway between the two ends of a final bracket, in mV
+proc offset::between {result} {
+    variable measured
     set below [dict get $measured [dict get $result lo]]
     set above [dict get $measured [dict get $result hi]]
-    return [expr {1000.0 * ($below + $above) / 2.0}]
+    expr {1000.0 * ($below + $above) / 2.0}
 }
 
 proc offset::main {} {
-    variable calibration
-    set code [expr {$calibration eq "controller" ? [offset::calibrate] : [offset::search]}]
+    set code [offset::calibrate]
     set at15 [offset::at 15]
     set at16 [offset::at 16 [list [expr {$at15 - 2.0}] [expr {$at15 + 8.0}]]]
     set calibrated [offset::at $code {-8.0 8.0}]

@@ -125,9 +125,10 @@ if (out_10 lt half) & (q_10 lt half)
 let window_recovered = window_recovered + 1
 end
 
-* bitline droop from the struck cell that is not selected, against the next read of the same word
-meas tran bl_lowest min v(xone.bl) from=235n to=240n
-meas tran bl_normal min v(xone.bl) from=245n to=250n
+* bitline droop from the struck cell that is not selected, against the next read of the same word,
+* both taken before precharge returns
+meas tran bl_lowest min v(xone.bl) from=235n to=239.5n
+meas tran bl_normal min v(xone.bl) from=245n to=249.5n
 let droop_mv = (bl_normal - bl_lowest) * 1e3
 meas tran droop_read find v(dout) at=239n
 meas tran word0_after find v(dout) at=249n

@@ -62,22 +62,6 @@ test bit-levels "levels near each rail read as 1 and 0" -body {
     list [offset::bit $text ready_v] [offset::bit $text cal_v]
 } -result {1 0}
 
-test majority-ones "three of five favouring bl keep the bit" -body {
-    list [offset::majority {1 0 1 0 1}] [offset::majority {1 1 1 1 1}]
-} -result {1 1}
-
-test majority-zeros "two of five favouring bl drop the bit" -body {
-    list [offset::majority {0 1 0 1 0}] [offset::majority {0 0 0 0 0}]
-} -result {0 0}
-
-test majority-count "anything but five decisions fails" -body {
-    offset::majority {1 1 1 1}
-} -returnCodes error -match glob -result "majority of 4 decisions*"
-
-test majority-garbled "a decision that is no logic level fails" -body {
-    offset::majority {1 1 0.6 0 1}
-} -returnCodes error -match glob -result "decision '0.6'*"
-
 test side-levels "a decision is read against half supply" -body {
     set text "supply_v = 1.08\nhigh_v = 0.58\nlow_v = 0.5\n"
     list [offset::side $text high_v] [offset::side $text low_v]
@@ -86,5 +70,49 @@ test side-levels "a decision is read against half supply" -body {
 test side-missing "a failed measure of a decision fails" -body {
     offset::side "supply_v = 1.2\nError: measure out_v failed!\n" out_v
 } -returnCodes error -match glob -result "no value of out_v*"
+
+# Stand-in for the simulation: the bitline sees 0.08 of the setting, and the
+# amplifier flips at a known split in mV for each code
+proc fake_decide {thresholds code split} {
+    dict set offset::measured $split [expr {0.08 * $split}]
+    expr {1000.0 * 0.08 * $split >= [dict get $thresholds $code]}
+}
+
+proc with_fake {thresholds body} {
+    rename offset::decide real_decide
+    proc offset::decide {code split} "fake_decide [list $thresholds] \$code \$split"
+    catch {uplevel 1 $body} result options
+    rename offset::decide {}
+    rename real_decide offset::decide
+    return -options $options $result
+}
+
+test at-wide "the wide search finds a known offset in mV of split" -body {
+    with_fake {15 -3.7} {
+        set value [offset::at 15]
+        list [expr {abs($value + 3.7) < 0.1}] [expr {abs($offset::gain - 0.08) < 1e-9}]
+    }
+} -result {1 1}
+
+test at-narrow "a narrow bracket uses the measured gain" -body {
+    with_fake {15 2.0 16 4.1} {
+        offset::at 15
+        expr {abs([offset::at 16 {0 10}] - 4.1) < 0.1}
+    }
+} -result 1
+
+test at-fallback "a narrow bracket without the flip falls back to the wide search" -body {
+    with_fake {15 2.0 9 -21.5} {
+        offset::at 15
+        expr {abs([offset::at 9 {-8 8}] + 21.5) < 0.1}
+    }
+} -result 1
+
+test at-no-flip "an offset outside the wide search fails" -body {
+    with_fake {15 2.0 31 80.0} {
+        offset::at 15
+        offset::at 31 {-8 8}
+    }
+} -returnCodes error -match glob -result "no flip between*"
 
 cleanupTests

@@ -12,6 +12,28 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **A never-written cell sits at a saddle.** Starting from (q qn vl vr) = (0 0 1 1), or with every node at mid-rail, the cell stays at q = qn = 0.085 V with vl and vr near vdd for microseconds, drawing crowbar current through P1 and N1. It is not a storage state and the first write clears it, but strike studies must judge a cell by q - qn at full swing, not by q alone.
 
+## Sense amplifier and trim
+
+**Trim step about 30 times too large.** The first cut gave 63 mV a step at tt. With a strong tail and almost no capacitance on the integrating nodes, the input pair was in triode while the outputs fell, so the output caps acted directly. 110 fF cap_cmim on each integrating node, 100 fF fixed load on each output node and a wider input pair brought the step to about 2 mV.
+
+**SR latch on the latch outputs gave an offset that followed the last decision.** The NAND gates loaded the two output nodes differently depending on their state, about 30 mV worth. Small inverters now sit between the latch outputs and the SR latch.
+
+**Kickback starved the input pair at ss.** When sae fires, the input pair's channel charge pulls the floating bitlines down by about 0.4 V. At ss and -40 C near-threshold decisions then took more than 2 ns. The input pair went from 3.1 to 2.3 um2 of W L, and decisions are read 3.7 ns after sae against half supply.
+
+**Trim steps were not binary.** Single switches scaled in width carry junction and narrow-width parasitics that do not scale, so steps alternated between 3.3 and 2.0 mV and the 15 to 16 step hid a mean step of 4.3 mV at ff. Each bit now repeats one unit switch (0.15/0.5 um) with each unit cap.
+
+## Periphery
+
+**Precharge came out inverted.** pre_n was low during the access, so no write took place. An inverter after the gate fixed it.
+
+**Decoder too slow at ss.** It took 0.45 ns at tt and about 0.65 ns at ss. Every stage is skewed toward the edge that selects a row, and the true and complement address buffers are split, which gives 0.53 ns at ss against 0.55 ns.
+
+**Wordline fell too late for the precharge chain.** The skewed decoder let the wordline fall 0.75 ns after wl_en at ss, close to the old pre_n delay. The skew was eased and the pre_n falling-edge chain lengthened to three delay cells.
+
+**wr_en rose with the wordline.** Taken from wl_en, it slowed the write. It now has its own gate from the replica signal and leads the wordline.
+
+**pre_n glitched open in an idle cycle after an access.** It is now released by the replica address signal rather than by the clock.
+
 ## Benches
 
 **Strike peak time missed on an exact time point.** `meas ... when v=peak` fails when the peak falls on a time point, so the peak time is taken from the `at=` of the max measure.
@@ -21,5 +43,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Kit cells are absent from a command bench's netlist.** `$SIGNOFF_NETLIST` holds only the listed cells, so the rnm bench holds its wordline with a PMOS pull-up of its own rather than a kit inverter.
 
 **ngspice ran every analysis twice.** In batch mode a deck with both a `.tran` card and `run` in its control section simulates twice, and `.meas ... param=` fails on the second pass ('insertnumber: fails'). Decks now start the transient from the control section and compute derived figures with `let`.
+
+**The controller stalled ngspice under d_cosim.** With Icarus behind d_cosim, a run made no progress once the controller's 40 trim bits began to change, while the same RTL ran at once in plain Icarus. The cause was an output port wider than 32 bits. The shells now split their outputs into ports of at most 32 bits, and the controller runs in Icarus as planned.
 
 **d_cosim stopped with 'timestep too small'.** Without a maximum step the run stopped at a digital event. Every transient now sets one.

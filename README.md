@@ -1,0 +1,106 @@
+# MEISA
+
+MEISA is a 16-word by 8-bit SRAM macro for IHP SG13G2 at 1.2 V that keeps its data through a
+50 fC particle strike on a storage node. It holds safety state and configuration in an automotive
+microcontroller, from 1.08 to 1.32 V and -40 to 125 C at 100 MHz.
+
+Each bit is a WARH 12T latch (the WARH 12T cell paper, section 2.1). Its second, cross-coupled PMOS
+pair holds the inner nodes vl and vr while q or qn is struck, so the struck node is pulled back. Each
+of the eight columns has its own precharge and equalize, NMOS write driver and StrongARM sense
+amplifier. The amplifier's offset is trimmed by a 5-bit binary-weighted cap_cmim array on its latch
+outputs, and the code is found at power-up by a SystemVerilog controller that fires every amplifier
+on equal precharged bitlines and keeps each bit by a majority of five decisions.
+
+```
+ addr[3:0] din[7:0] we ce        clk  rst_n
+     |        |     |  |          |     |
+ +---v--------v-----v--v--+   +---v-----v------------+
+ | input registers         |   | calibration controller|  rtl/, runs in d_cosim
+ | (kit sg13g2_dfrbp_1)    |   | cal, trim[39:0], ready|<---- sa_out[7:0]
+ +---+--------+-----+--+---+   +---+------------------+
+     |        |     |  |           |
+ +---v-----+  |  +--v--v-----------v-+
+ | row     |  |  | timing generator   |  pre_n wl_en wr_en sae
+ | decoder |<-+--+ (replica register, |
+ | and 16  |  |  |  delay chains)     |
+ | drivers |  |  +--------------------+
+ +---+-----+  |
+     | wl[15:0]     column 0 ............. column 7
+     +----------->  16 x warh12t on bl/blb
+                    precharge and write, sense amplifier with trim
+                    sa_out -> dout buffer and controller
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 100 MHz clock, rising edge active |
+| rst_n | input | asynchronous reset, active low; calibration starts when it is released |
+| ce, we | input | access and write enable, sampled on the rising edge |
+| addr[3:0] | input | word address, sampled on the rising edge |
+| din[7:0] | input | write data, sampled on the rising edge |
+| dout[7:0] | output | read data, valid at most 4 ns after the rising edge and held until the next read |
+| ready | output | high once calibration is done; accesses sampled before it are ignored |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+## Operation
+
+Precharge is on while clk is low. On the rising edge the input registers capture the access, and
+the ce register takes ce AND ready, so nothing starts before calibration ends. A replica of the
+register and address path then releases precharge and raises wl_en, which keeps the previous word's
+wordline low in back-to-back accesses. A write enables the write driver on the bitline that goes
+low. A read and every calibration cycle fire sae after a delay chain. On the falling edge the
+wordline, wr_en and sae fall, and precharge returns only after the wordline is low.
+
+A calibration cycle is a read with every wordline held low: the bitlines are precharged, equalized,
+released and left floating when sae fires, as in a read. The search takes 30 cycles after a
+two-cycle reset synchroniser. A code that ends at 0 or 31 means the range was short, and the
+controller keeps it and raises ready anyway. Once ready rises the controller gates its own clock.
+
+## Results
+
+The table gives each figure of the specification that has been measured, with the run that made
+it. Every figure here is from schematic netlists with estimated wire loads; no block is drawn yet.
+
+RESULTS_TABLE
+
+Figures not yet measured, rows not yet met and parts not yet built are listed in
+`signoff/pending`, which CI prints.
+
+## Running it
+
+The project needs ngspice with the OSDI PSP models of the PDK, Icarus Verilog, Tcl 8.6 and the
+IHP SG13G2 PDK under `$PDK_ROOT`, all present on the project's machines. It also needs `signoff`,
+the project's sign-off command, which runs every bench at every corner and holds each figure to the
+specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending`.
+
+```
+make sim      # the main job: the whole macro on transistors at typical
+make check    # the tests: own tests, then signoff run on every configuration
+```
+
+`make sim CORNER=ss` runs the macro at another corner. `make trim-corners` repeats the sense
+amplifier's trim characterisation and rewrites `doc/trim_corners.md`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block, and the column and core levels |
+| rtl/ | the calibration controller and its d_cosim shell |
+| benches/ | ngspice decks and Tcl command benches; benches/lib holds shared parts |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the project's own measurement code (`tclsh tests/all.tcl`) |
+| doc/ | design review, design failures and the trim characterisation |
+
+## Known limitations
+
+A strike that lands on a cell while a wordline of its column is up moves charge from the struck
+node onto the floating bitline. The cell keeps its word, but the read in progress can be wrong. The
+seu bench prints the bitline droop of such a strike (droop_mv). The scrub read of later work
+corrects it.
+
+A cell that has never been written can sit with q and qn both low and vl and vr both high, drawing
+crowbar current, until its first write. The macro must be written before its power is judged.
