@@ -2,9 +2,10 @@
 .include ../cells/meisa_core.sp
 
 * supplies: the core's own, and one for the bench's drivers, ramped up so the operating point
-* starts from 0 V
-vcore vdd 0 pwl(0 0 1n {vdd})
-vbench vdd_bench 0 pwl(0 0 1n {vdd})
+* starts from 0 V. A 1 ns ramp stopped the run with 'timestep too small' at ss, -40 C; the 3 ns
+* ramp still ends well inside the reset.
+vcore vdd 0 pwl(0 0 3n {vdd})
+vbench vdd_bench 0 pwl(0 0 3n {vdd})
 
 * 100 MHz clock through a kit buffer
 vclock clk_source 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
@@ -88,13 +89,17 @@ cdout5 dout5 0 10f
 cdout6 dout6 0 10f
 cdout7 dout7 0 10f
 
-.options method=gear reltol=1e-3
+* xtrtol=7 keeps the truncation tolerance that ngspice otherwise cuts to 1 for any circuit with
+* XSPICE devices, which took 1.8 times more time points for the same levels. KLU solves the
+* 12,000 equations faster than the default sparse solver.
+.options method=gear reltol=1e-3 xtrtol=7 klu
 .save v(vdd) v(ready) v(xcore.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31) v(trim32) v(trim33) v(trim34) v(trim35) v(trim36) v(trim37) v(trim38) v(trim39) v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7) i(vcore)
 
 .control
 * reltol 1e-3 rather than the 1e-4 of the timing benches: this bench judges logic levels and an
-* average current, and the looser tolerance takes 2.3 times fewer time points
-tran 20p 1001n 0 200p
+* average current, and the looser tolerance takes 2.3 times fewer time points. The edges set the
+* steps; the 1 ns maximum only spans the quiet parts of a cycle.
+tran 100p 1001n 0 1n
 
 * power window: rising edges 60 to 68, reads and writes alternating
 let supply = v(vdd)[length(v(vdd)) - 1]

@@ -36,7 +36,7 @@ README's results table; figures are from schematic runs.
      - high
      - Budget 25 minutes a corner, time a short run at ss first, aim planted faults at one-run rows.
      - CPU time of each bench in the README. The first short macro runs stalled in Icarus under
-       d_cosim, so the co-simulation moved to Verilator (doc/failures.md).
+       d_cosim until every output port of the shell was at most 32 bits wide (doc/failures.md).
    * - R4
      - About 110 ungated controller flip-flops add about 0.39 mW, which the transistor figure does
        not count.
@@ -72,6 +72,12 @@ README's results table; figures are from schematic runs.
      - low
      - 1.145 um units, a 0.35 ns resolve budget and a latch sized for the load.
      - DRC of the drawn slice (not drawn yet); timing bench prints sae_to_out_ns.
+   * - R10
+     - The read bitline discharges fully because the wordline stays up for the whole high phase,
+       which the power estimate left out.
+     - low
+     - Counted in the power budget.
+     - macro bench active_mw at tt.
    * - R11
      - The sae chain was to be sized at ss, but the split was thought to build slowest at fs.
      - low
@@ -92,7 +98,11 @@ README's results table; figures are from schematic runs.
      - medium
      - The ce register captures ce AND ready, and ready is low through reset, so an access sampled
        before ready never starts.
-     - Core netlist (xce_gate). A bench that issues an access on that edge is not built yet.
+     - ready_edge bench, rows ready_edge_ignored and ready_edge_wordline: a warm reset, then writes
+       sampled while ready is low and on the edge that raises it, then a read. At tt the word was
+       kept and wordline 0 stayed at 0.26 mV (signoff sim ready_edge --corner tt, schematic). A
+       copy of that deck with the gate's ready input tied high lifted wordline 0 to 1.24 V and
+       overwrote the word.
    * - S3
      - Calibration on held bitlines never sees the amplifier's kickback onto floating bitlines.
      - medium

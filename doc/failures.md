@@ -47,3 +47,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **The controller stalled ngspice under d_cosim.** With Icarus behind d_cosim, a run made no progress once the controller's 40 trim bits began to change, while the same RTL ran at once in plain Icarus. The cause was an output port wider than 32 bits. The shells now split their outputs into ports of at most 32 bits, and the controller runs in Icarus as planned.
 
 **d_cosim stopped with 'timestep too small'.** Without a maximum step the run stopped at a digital event. Every transient now sets one.
+
+**The macro bench took about 70 minutes a corner.** A 150 ns run at tt took 10.5 minutes. ngspice cuts the truncation tolerance trtol from 7 to 1 in any circuit with XSPICE devices, so the analog steps shrank although the controller's bridges only switch on clock edges. `.options xtrtol=7` keeps the usual tolerance, KLU replaces the default sparse solver, and the maximum step went from 0.2 to 1 ns: a 60 ns run took 119 s of CPU in place of 242 s (runs of the generated deck at tt, gear, reltol 1e-3). The device evaluation of the PSP models is now 95 % of the time.
