@@ -12,11 +12,11 @@ all: rtl
 rtl: $(COSIM)
 
 # d_cosim images for ngspice's Icarus bridge
-build/rtl/macro_cosim.vvp: $(CONTROLLER) benches/cosim/macro_sequence.sv benches/cosim/macro_cosim.sv
+build/rtl/macro_cosim.vvp: $(CONTROLLER) benches/cosim/cosim_clock.sv benches/cosim/macro_sequence.sv benches/cosim/macro_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-build/rtl/meisa_ctrl_cosim.vvp: $(CONTROLLER) rtl/meisa_ctrl_cosim.sv
+build/rtl/meisa_ctrl_cosim.vvp: $(CONTROLLER) benches/cosim/cosim_clock.sv rtl/meisa_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 

@@ -40,7 +40,8 @@ proc macro::figures {columns} {
     variable strobe
     variable period
     set times [waves::column $columns time]
-    set supply [lindex [waves::column $columns v(vdd)] 0]
+    # the supply ramps up from 0 V at the start, so its level is taken at the end
+    set supply [lindex [waves::column $columns v(vdd)] end]
     set half [expr {$supply / 2.0}]
 
     # read-back at the access time limit

@@ -125,6 +125,21 @@ if (out_10 lt half) & (q_10 lt half)
 let window_recovered = window_recovered + 1
 end
 
+* the reads in progress when the three strikes on word 1 landed, 4 ns after their edges
+let window_read_ok = 0
+meas tran out_window1 find v(dout) at=179n
+meas tran out_window2 find v(dout) at=199n
+meas tran out_window3 find v(dout) at=219n
+if out_window1 lt half
+let window_read_ok = window_read_ok + 1
+end
+if out_window2 lt half
+let window_read_ok = window_read_ok + 1
+end
+if out_window3 lt half
+let window_read_ok = window_read_ok + 1
+end
+
 * bitline droop from the struck cell that is not selected, against the next read of the same word,
 * both taken before precharge returns
 meas tran bl_lowest min v(xone.bl) from=235n to=239.5n
@@ -139,6 +154,7 @@ let after_droop_ok = (word0_after gt half) & (word2_after gt half)
 echo "recovered = $&recovered"
 echo "inner_recovered = $&inner_recovered"
 echo "window_recovered = $&window_recovered"
+echo "window_read_ok = $&window_read_ok"
 echo "droop_mv = $&droop_mv"
 echo "droop_read_ok = $&droop_read_ok"
 echo "after_droop_ok = $&after_droop_ok"

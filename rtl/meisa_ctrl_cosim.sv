@@ -11,10 +11,15 @@ module meisa_ctrl_cosim (
     logic        cal, ready;
     logic [39:0] trim;
 
+    logic        clk;
+
     assign {d_high, d_low} = {cal, ready, trim};
 
+    // the bridge can repeat a rising edge (benches/cosim/cosim_clock.sv)
+    cosim_clock clock (.clk_in(d_in[9]), .clk(clk));
+
     meisa_ctrl controller (
-        .clk   (d_in[9]),
+        .clk   (clk),
         .rst_n (d_in[8]),
         .sa_out(d_in[7:0]),
         .cal   (cal),

@@ -5,7 +5,7 @@ source [file join $::project benches macro_check.tcl]
 # An ideal macro: each read drives dout 2 ns after its edge, sae crosses half supply 1.5 ns after every read edge
 # and the bitlines split by the given amount, with column 3 split by split3
 proc ideal_waves {args} {
-    array set option {flip {} ready_edge 34 split 0.2 split3 0.2 invert 0}
+    array set option {flip {} ready_edge 34 split 0.2 split3 0.2 invert 0 ramp 0}
     array set option $args
     set times [list]
     for {set t 0.0} {$t < 1126e-9} {set t [expr {$t + 0.25e-9}]} {
@@ -38,7 +38,7 @@ proc ideal_waves {args} {
                 set byte [expr {~$byte & 0xff}]
             }
         }
-        dict lappend columns v(vdd) 1.2
+        dict lappend columns v(vdd) [expr {$option(ramp) ? 1.2 * min(1.0, $t / 3e-9) : 1.2}]
         dict lappend columns v(ready) [expr {$edge >= $option(ready_edge) ? 1.2 : 0.0}]
         set reading [expr {[dict exists $expected $edge] && $phase >= 0.5e-9 && $phase < 5e-9}]
         set ramp [expr {min(1.0, max(0.0, ($phase - 1.25e-9) / 0.5e-9))}]
@@ -56,6 +56,14 @@ proc ideal_waves {args} {
 test macro-all-good "an ideal macro reads back 256 good bits" -body {
     dict get [macro::figures [ideal_waves]] good_bits
 } -result 256
+
+test macro-ramp "a supply that ramps up from 0 V at the start still gives 256 good bits" -body {
+    dict get [macro::figures [ideal_waves ramp 1]] good_bits
+} -result 256
+
+test macro-ramp-split "a supply that ramps up from 0 V at the start still gives the split at sae" -body {
+    format %.1f [dict get [macro::figures [ideal_waves ramp 1 split 0.2]] split_mv]
+} -result 200.0
 
 test macro-one-bad "one wrong bit in one read loses one bit" -body {
     dict get [macro::figures [ideal_waves flip 60]] good_bits

@@ -14,10 +14,14 @@ module macro_cosim (
     logic [7:0]  din;
     logic [39:0] trim;
 
+    logic        clk;
+
     assign {d_high, d_low} = {cal, ready, trim, rst_n, ce, we, addr, din};
 
+    cosim_clock clock (.clk_in(d_in[8]), .clk(clk));
+
     macro_sequence stimulus (
-        .clk  (d_in[8]),
+        .clk  (clk),
         .rst_n(rst_n),
         .ce   (ce),
         .we   (we),
@@ -26,7 +30,7 @@ module macro_cosim (
     );
 
     meisa_ctrl controller (
-        .clk   (d_in[8]),
+        .clk   (clk),
         .rst_n (rst_n),
         .sa_out(d_in[7:0]),
         .cal   (cal),

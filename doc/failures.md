@@ -48,4 +48,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **d_cosim stopped with 'timestep too small'.** Without a maximum step the run stopped at a digital event. Every transient now sets one.
 
-**The macro bench took about 70 minutes a corner.** A 150 ns run at tt took 10.5 minutes. ngspice cuts the truncation tolerance trtol from 7 to 1 in any circuit with XSPICE devices, so the analog steps shrank although the controller's bridges only switch on clock edges. `.options xtrtol=7` keeps the usual tolerance, KLU replaces the default sparse solver, and the maximum step went from 0.2 to 1 ns: a 60 ns run took 119 s of CPU in place of 242 s (runs of the generated deck at tt, gear, reltol 1e-3). The device evaluation of the PSP models is now 95 % of the time.
+**The macro bench took about 70 minutes a corner.** A 150 ns run at tt took 10.5 minutes. ngspice cuts the truncation tolerance trtol from 7 to 1 in any circuit with XSPICE devices, so the analog steps shrank although the controller's bridges only switch on clock edges. `.options xtrtol=7` keeps the usual tolerance, KLU replaces the default sparse solver, and the maximum step went from 0.2 to 1 ns: a 60 ns run took 119 s of CPU in place of 242 s (hand runs of the generated deck at tt, gear, reltol 1e-3). The device evaluation of the PSP models is then 95 % of the time.
+
+**xtrtol=7 stopped runs with 'timestep too small'.** With a 1 ns supply ramp the macro stopped at ss during the ramp; with a 3 ns ramp it still stopped at fs and sf, at 2.4 and 1.9 ns, and one offset calibration in 20, which starts from an operating point, stopped at its first time point. xtrtol=4 with the 3 ns ramp passed the first 20 ns at all five corners at nearly the same speed (hand runs of the generated decks). The offset bench keeps ngspice's own setting.
+
+**The co-simulated controller counted clock edges that were not there.** The macro's accesses came one cycle early, and a front-end deck with the clock buffer came three cycles early. A display in a copy of the shell showed rising edges at 5.095 and 5.103 ns with no falling edge between: when the analog solver rejects a step after the clock's crossing, the Icarus bridge can hand Icarus the same edge again. Both shells now take their clock through benches/cosim/cosim_clock.sv, which passes a change of level on only 1 ns after the last one, and the front-end deck then gave rst_n, ready and the first access at 31, 346 and 361 ns, as plain Icarus does.
+
+**The macro check judged levels against 0 V.** It took half of the supply's first sample, which the ramp holds at 0 V, so every dout read as 1 and the split at sae was taken at the start of the cycle (68 good bits at tt). It now takes the supply's last sample, and its tests include a ramped supply.
