@@ -21,7 +21,9 @@ README's results table; figures are from schematic runs.
      - high
      - The step, not the unit, is held to 3 mV where it is largest.
      - offset bench prints step_mv beside trimmed_mv at five corners and 20 samples; trim
-       characterisation in doc/trim_corners.md.
+       characterisation in doc/trim_corners.md. In the CI run the largest step was 2.52 mV (ff),
+       but one ss sample kept 4.06 mV after calibration with a step of 2.32 mV, so its search did
+       not end next to the zero crossing (signoff/pending).
    * - R2
      - The step follows the first stage's gain and moves 2 to 4 times over the corners, and a
        2 um by 0.13 um input pair has about 11 mV of offset sigma, which the range cannot cover.
@@ -35,8 +37,9 @@ README's results table; figures are from schematic runs.
        not allow.
      - high
      - Budget 25 minutes a corner, time a short run at ss first, aim planted faults at one-run rows.
-     - CPU time of each bench in the README. The first short macro runs stalled in Icarus under
-       d_cosim until every output port of the shell was at most 32 bits wide (doc/failures.md).
+     - Run times in the README. A macro run takes 34 minutes a corner and the whole CI run 82
+       minutes on 8 cores, so the 25-minute budget and the 45-minute hold are both missed. The
+       offset bench's 100 samples take about 450 of CI's 600 CPU minutes.
    * - R4
      - About 110 ungated controller flip-flops add about 0.39 mW, which the transistor figure does
        not count.
@@ -54,7 +57,9 @@ README's results table; figures are from schematic runs.
        that read.
      - medium
      - No sizing cures it. Listed in the datasheet as a known limitation for the later scrub read.
-     - seu bench prints droop_mv and droop_read_ok for a strike on an unselected cell during a read.
+     - seu bench prints droop_mv and droop_read_ok for a strike on an unselected cell during a
+       read. In the CI run the droop was 81 to 191 mV, and the read in progress was wrong at ss
+       and sf (schematic). The next read was right at every corner.
    * - R7
      - sa_out taken ahead of the SR latch reads the precharge level on every edge.
      - low
@@ -71,7 +76,9 @@ README's results table; figures are from schematic runs.
        with about 50 fF.
      - low
      - 1.145 um units, a 0.35 ns resolve budget and a latch sized for the load.
-     - DRC of the drawn slice (not drawn yet); timing bench prints sae_to_out_ns.
+     - DRC of the drawn slice (not drawn yet). The timing bench printed sae_to_out_ns of 0.50 ns
+       at tt and 1.03 ns at ss, -40 C, over the 0.35 ns budget, while read_access still held at
+       3.31 ns (CI run, schematic).
    * - R10
      - The read bitline discharges fully because the wordline stays up for the whole high phase,
        which the power estimate left out.
@@ -83,15 +90,19 @@ README's results table; figures are from schematic runs.
      - low
      - In this PDK fs has the fast NMOS (mos_fs), so the split builds slowest at ss, -40 C. The
        chain was checked at every corner.
-     - macro bench prints split_mv at five corners; timing bench prints split_at_sae_mv.
+     - macro bench prints split_mv at five corners; the smallest was 610 mV at sf, and 638 mV
+       at ss (CI run, schematic). The timing bench prints split_at_sae_mv.
    * - S1
      - A 50 fC strike on qn of a selected cell while its wordline is up was thought to flip the
        cell for good.
      - high
-     - Cell-level runs at five corners keep the state for strikes at 1.3 to 5.0 ns into the
-       wordline pulse; only the read in progress is spoiled (R6).
-     - seu bench row window_recovered: three strikes on the selected cell inside the wordline
-       pulse, each followed by a read.
+     - None needed. Cell-level runs at five corners kept the state for strikes 1.3 to 5.0 ns into
+       the wordline pulse, and in the seu bench the struck cell also returned its word to the
+       read in progress.
+     - seu bench, rows seu_read_window (the next read and the stored word, after each of three
+       strikes at 1.3, 2.5 and 3.5 ns into the pulse) and seu_read_in_window (the read in
+       progress). Both gave 3 of 3 at all five corners in the CI run of the commit that added
+       them (schematic).
    * - S2
      - A write sampled on the edge that raises ready would start after calibration with precharge
        only just released.

@@ -1,9 +1,4 @@
-// Clock input of a d_cosim shell. ngspice's Icarus bridge can hand Icarus the same rising edge
-// twice when the analog solver rejects a time step after the clock's crossing: a 60 ns run of the
-// macro bench's front end showed rising edges at 5.095 and 5.103 ns with no falling edge between,
-// and the controller and the stimulus counted one cycle too many. The shell passes the clock on
-// only when its level changes from the one last passed on and at least hold_ps after that change,
-// which the 10 ns clock always satisfies.
+// Clock input of a d_cosim shell
 `timescale 1ps/1ps
 
 module cosim_clock #(
@@ -20,6 +15,10 @@ module cosim_clock #(
         last_change = 0;
     end
 
+    // When the analog solver rejects a step just after the clock's crossing, the Icarus bridge
+    // can hand us the same rising edge again (seen at 5.095 and 5.103 ns with no falling edge
+    // between). We pass a change on only when the level differs from the last one passed on and
+    // hold_ps have gone by since, which the 10 ns clock always allows.
     always @(clk_in) begin
         if (clk_in === 1'b1 && clk === 1'b0 && $time - last_change >= hold_ps) begin
             clk = 1'b1;

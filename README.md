@@ -60,13 +60,67 @@ controller keeps it and raises ready anyway. Once ready rises the controller gat
 
 ## Results
 
-The table gives each figure of the specification that has been measured, with the run that made
-it. Every figure here is from schematic netlists with estimated wire loads; no block is drawn yet.
+Every figure below is from schematic netlists with estimated wire loads, because no block is drawn
+yet. They come from the whole `signoff run signoff/meisa.toml` that CI ran on 2026-12-23, whose
+table it leaves in build/signoff/meisa/spec/table.md. Figures at tt that the sign-off does not ask
+for there come from `signoff sim signoff/meisa.toml BENCH --corner tt` runs of the same day.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst of the five corners | Status |
+|---|---|---|---|---|
+| function, checkerboard and inverse (bits) | at least 256 | 256 | 256 at every corner | met |
+| calibration done before the first access | 1 | 1 | 1 at every corner | met |
+| seu, strikes on q and qn recovered | at least 4 | 4 | 4 at every corner | met |
+| seu_inner, strikes on vl and vr recovered (stretch) | at least 4 | 2 | 2 (3 at ff) | missed |
+| offset_trimmed (mV, 20 samples a corner) | at most 4 | 2.27 | 4.06 at ss (sample 15) | missed at ss, and 5 samples at sf gave no value |
+| offset_untrimmed (mV, stretch) | printed | 12.2 | 12.7 at sf | printed |
+| trim_range, codes left at the nearer end | at least 1 | 11 | 8 at ss | met where measured |
+| read_access (ns), ss at -40 and 125 C | at most 4 | 2.06 | 3.31 at ss, -40 C | met |
+| write_time (ns), ss at -40 and 125 C | at most 1.0 | 0.30 | 0.51 at ss, 125 C | met |
+| read_time (ns, stretch) | reported | 0.046 | 0.082 at ss, 125 C | reported |
+| read_noise_margin (mV, 20 samples a corner) | at least 100 | 343 | 221 at fs (sample 19) | met |
+| active_power (mW), tt only | at most 0.5 | 0.544 | | missed |
+| hold_leakage (nA a bit, stretch), ff only | at most 5 | 0.18 | 47.8 at ff | missed |
 
-Figures not yet measured, rows not yet met and parts not yet built are listed in
-`signoff/pending`, which CI prints.
+The project's own rows hold the cases of the design review (doc/design_review.rst).
+
+| Row | Limit | Worst | Status |
+|---|---|---|---|
+| seu_read_window, strikes on qn of the selected cell with its wordline up, word kept | at least 3 | 3 at every corner | met |
+| seu_read_in_window, the read in progress returns the word | at least 3 | 3 at every corner | met |
+| wordline_back_to_back (V), ss at -40 and 125 C | at most 0.1 | 0.0002 | met |
+| wordline_back_to_back_fast (V), ff | at most 0.1 | 0.0004 | met |
+| ready_edge_ignored, a write on the edge that raises ready never starts | at least 1 | 1 at every corner | met |
+| ready_edge_wordline (V) | at most 0.1 | 0.0003 at ff | met |
+
+Other printed figures, from the same runs:
+
+| Figure | tt | Slow corner | Note |
+|---|---|---|---|
+| bitline split at sae, macro (mV) | 898 | 610 at sf | smallest over all reads and columns |
+| clock to wordline (ns) | 1.10 | 1.77 at ss, -40 C | timing bench |
+| sae to output (ns) | 0.50 | 1.03 at ss, -40 C | timing bench |
+| trim step (mV) | 1.8 to 2.4 | 1.3 to 2.3 at ss | offset bench, codes 15 to 16 |
+| bitline droop of a strike on an unselected cell (mV) | 117 | 191 at sf | read in progress wrong at ss and sf |
+| calibrated codes of the eight columns, no mismatch | 15 | 14 to 16 | macro bench |
+
+Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
+
+## Run time
+
+One CI run took 82 minutes on 8 cores and 600 CPU minutes, against the 30 minutes that CI aims at.
+The benches take one core each. Times are wall times of single runs under that CI load.
+
+| Bench | Runs | Time a run |
+|---|---|---|
+| macro | 5 corners | 34 min |
+| seu | 5 corners | 15 min |
+| offset | 100 samples | 4.5 to 5 min |
+| timing | 3 | 6 min |
+| ready_edge | 5 corners | 4.4 min |
+| rnm | 100 samples | 2 s |
+| leakage | 1 | under 1 s |
+
+Before the first full macro run at ss, a run of its first 20 ns there took 44 s of CPU.
 
 ## Running it
 
@@ -97,10 +151,11 @@ amplifier's trim characterisation and rewrites `doc/trim_corners.md`.
 
 ## Known limitations
 
-A strike that lands on a cell while a wordline of its column is up moves charge from the struck
-node onto the floating bitline. The cell keeps its word, but the read in progress can be wrong. The
-seu bench prints the bitline droop of such a strike (droop_mv). The scrub read of later work
-corrects it.
+A strike that lands on an unselected cell while a wordline of its column is up moves charge from
+the struck node onto the floating bitline. The cell keeps its word, but the read in progress can be
+wrong, and it was at ss and sf. The seu bench prints the bitline droop of such a strike (droop_mv).
+The scrub read of later work corrects it. A strike on the selected cell itself left both the word
+and the read in progress correct at every corner.
 
 A cell that has never been written can sit with q and qn both low and vl and vr both high, drawing
 crowbar current, until its first write. The macro must be written before its power is judged.

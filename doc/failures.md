@@ -55,3 +55,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **The co-simulated controller counted clock edges that were not there.** The macro's accesses came one cycle early, and a front-end deck with the clock buffer came three cycles early. A display in a copy of the shell showed rising edges at 5.095 and 5.103 ns with no falling edge between: when the analog solver rejects a step after the clock's crossing, the Icarus bridge can hand Icarus the same edge again. Both shells now take their clock through benches/cosim/cosim_clock.sv, which passes a change of level on only 1 ns after the last one, and the front-end deck then gave rst_n, ready and the first access at 31, 346 and 361 ns, as plain Icarus does.
 
 **The macro check judged levels against 0 V.** It took half of the supply's first sample, which the ramp holds at 0 V, so every dout read as 1 and the split at sae was taken at the start of the cycle (68 good bits at tt). It now takes the supply's last sample, and its tests include a ramped supply.
+
+**The offset bench gave no value in 5 of 20 samples at sf.** In those samples the operating point at full supply failed through gmin and source stepping, and the first time step of the calibration or of a decision then stopped with 'timestep too small'. A supply ramp from 0 V avoided the operating point, but it leaves the floating plates of the switched-off trim capacitors near 0 V rather than at their leakage level, and it moved the step of a tt sample from 2.2 to 1.6 mV, so it was not kept. A `.nodeset` of stored words in the sixteen cells did not make the operating point converge. This is still open (signoff/pending).
+
+**One ss sample kept 4.06 mV after calibration.** The step there was 2.32 mV, so the calibrated code did not sit next to the zero crossing of the offset. The calibration cycle and the bench's decision differ in what precedes sae (the previous decision and the code change), and the next step is to compare the two at that sample. This is still open (signoff/pending).
