@@ -37,9 +37,9 @@ README's results table; figures are from schematic runs.
        not allow.
      - high
      - Budget 25 minutes a corner, time a short run at ss first, aim planted faults at one-run rows.
-     - Run times in the README. A macro run takes 34 minutes a corner and the whole CI run 82
-       minutes on 8 cores, so the 25-minute budget and the 45-minute hold are both missed. The
-       offset bench's 100 samples take about 450 of CI's 600 CPU minutes.
+     - Run times in the README. A macro run takes 34 minutes a corner and the last whole CI run
+       took 80 minutes on 8 cores, so the 25-minute budget and the 45-minute hold are both
+       missed. The offset bench's 100 samples take about 450 of CI's 628 CPU minutes.
    * - R4
      - About 110 ungated controller flip-flops add about 0.39 mW, which the transistor figure does
        not count.

@@ -107,7 +107,8 @@ Rows not yet met and parts not yet built are listed in `signoff/pending`, which 
 
 ## Run time
 
-One CI run took 82 minutes on 8 cores and 600 CPU minutes, against the 30 minutes that CI aims at.
+The last CI run, on a clean clone, took 80 minutes on 8 cores and 628 CPU minutes, against the
+30 minutes that CI aims at.
 The benches take one core each. Times are wall times of single runs under that CI load.
 
 | Bench | Runs | Time a run |
