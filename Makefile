@@ -27,7 +27,7 @@ sim: rtl
 test: rtl
 	tclsh tests/all.tcl
 
-check: test
+check: test layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -44,3 +44,16 @@ trim-corners:
 
 clean:
 	rm -rf build
+
+# drawn core: GDS in build/layout, plots in doc
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-png
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
+
+layout-png: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/warh12t.gds -rd png=doc/layout_warh12t.png -rd width=500
+	klayout -zz -r layout/plot.py -rd gds=build/layout/column_slice.gds -rd png=doc/layout_column_slice.png -rd width=700

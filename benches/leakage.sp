@@ -1,8 +1,5 @@
 * Hold leakage of one warh12t bit
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../cells/warh12t.sp
-.param vdd=1.32
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}

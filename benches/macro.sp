@@ -1,11 +1,13 @@
 * MEISA macro bench: calibration, checkerboard and inverse on all 16 words, active power
 .include ../cells/meisa_core.sp
 
-* supplies: the core's own, and one for the bench's drivers, ramped up so the operating point
-* starts from 0 V. A 1 ns ramp stopped the run with 'timestep too small' at ss, -40 C; the 3 ns
-* ramp still ends well inside the reset.
-vcore vdd 0 pwl(0 0 3n {vdd})
-vbench vdd_bench 0 pwl(0 0 3n {vdd})
+* supplies
+* The run starts from an operating point at full supply. A supply ramp from 0 V stopped with
+* 'timestep too small' inside the ramp at ss with the truncation tolerance below, and without
+* rshunt the operating point failed at ss through gmin and source stepping. The 1 TOhm shunts
+* draw about 1 nA in all.
+vcore vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
 
 * 100 MHz clock through a kit buffer
 vclock clk_source 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
@@ -14,7 +16,9 @@ xclock_buffer clk clk_source vdd_bench 0 sg13g2_buf_4
 * controller and stimulus in Icarus
 .model to_digital adc_bridge in_low=0.45 in_high=0.65 rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/macro_cosim.vvp"]
+* The controller's outputs change one kit flip-flop clock-to-output after the edge (sg13g2_dfrbp_1,
+* typical Liberty, 0.1 ns clock slew and a light load), not at d_cosim's default of 1 ns.
+.model logic d_cosim simulation="ivlng" delay=250p sim_args=["$ROOT/build/rtl/macro_cosim.vvp"]
 asense [clk sa_out7 sa_out6 sa_out5 sa_out4 sa_out3 sa_out2 sa_out1 sa_out0] [d_clk d_sa7 d_sa6 d_sa5 d_sa4 d_sa3 d_sa2 d_sa1 d_sa0] to_digital
 alogic [d_clk d_sa7 d_sa6 d_sa5 d_sa4 d_sa3 d_sa2 d_sa1 d_sa0] [d_cal d_ready d_trim39 d_trim38 d_trim37 d_trim36 d_trim35 d_trim34 d_trim33 d_trim32 d_trim31 d_trim30 d_trim29 d_trim28 d_trim27 d_trim26 d_trim25 d_trim24 d_trim23 d_trim22 d_trim21 d_trim20 d_trim19 d_trim18 d_trim17 d_trim16 d_trim15 d_trim14 d_trim13 d_trim12 d_trim11 d_trim10 d_trim9 d_trim8 d_trim7 d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_rst_n d_ce d_we d_addr3 d_addr2 d_addr1 d_addr0 d_din7 d_din6 d_din5 d_din4 d_din3 d_din2 d_din1 d_din0] logic
 adrive [d_cal d_ready d_trim39 d_trim38 d_trim37 d_trim36 d_trim35 d_trim34 d_trim33 d_trim32 d_trim31 d_trim30 d_trim29 d_trim28 d_trim27 d_trim26 d_trim25 d_trim24 d_trim23 d_trim22 d_trim21 d_trim20 d_trim19 d_trim18 d_trim17 d_trim16 d_trim15 d_trim14 d_trim13 d_trim12 d_trim11 d_trim10 d_trim9 d_trim8 d_trim7 d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_rst_n d_ce d_we d_addr3 d_addr2 d_addr1 d_addr0 d_din7 d_din6 d_din5 d_din4 d_din3 d_din2 d_din1 d_din0] [a_cal a_ready a_trim39 a_trim38 a_trim37 a_trim36 a_trim35 a_trim34 a_trim33 a_trim32 a_trim31 a_trim30 a_trim29 a_trim28 a_trim27 a_trim26 a_trim25 a_trim24 a_trim23 a_trim22 a_trim21 a_trim20 a_trim19 a_trim18 a_trim17 a_trim16 a_trim15 a_trim14 a_trim13 a_trim12 a_trim11 a_trim10 a_trim9 a_trim8 a_trim7 a_trim6 a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_rst_n a_ce a_we a_addr3 a_addr2 a_addr1 a_addr0 a_din7 a_din6 a_din5 a_din4 a_din3 a_din2 a_din1 a_din0] to_analog
@@ -89,22 +93,22 @@ cdout5 dout5 0 10f
 cdout6 dout6 0 10f
 cdout7 dout7 0 10f
 
-* ngspice cuts the truncation tolerance trtol from 7 to 1 in any circuit with XSPICE devices,
-* which took 1.8 times more time points for the same levels. xtrtol=4 takes nearly all of the
-* gain; xtrtol=7 stopped with 'timestep too small' during the supply ramp at fs and sf. KLU
-* solves the 12,000 equations faster than the default sparse solver.
-.options method=gear reltol=1e-3 xtrtol=4 klu
-.save v(vdd) v(ready) v(xcore.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31) v(trim32) v(trim33) v(trim34) v(trim35) v(trim36) v(trim37) v(trim38) v(trim39) v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7) i(vcore)
+* ngspice cuts the truncation tolerance trtol from 7 to 1 in any circuit with XSPICE devices, which
+* takes far more time points for the same levels, so xtrtol sets it back to 7. The trapezoidal rule
+* took 25% fewer Newton iterations than gear here. KLU solves the 12,000 equations faster than the
+* default sparse solver.
+.options rshunt=1e12 method=trap reltol=1e-3 xtrtol=7 klu
+.save v(vdd) v(ready) v(ce) v(we) v(xcore.wl3) v(xcore.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31) v(trim32) v(trim33) v(trim34) v(trim35) v(trim36) v(trim37) v(trim38) v(trim39) v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7) i(vcore)
 
 .control
 * reltol 1e-3 rather than the 1e-4 of the timing benches: this bench judges logic levels and an
 * average current, and the looser tolerance takes 2.3 times fewer time points. The edges set the
 * steps; the 1 ns maximum only spans the quiet parts of a cycle.
-tran 100p 1001n 0 1n
+tran 100p 1011n 0 1n
 
-* power window: rising edges 60 to 68, reads and writes alternating
+* power window: rising edges 61 to 68, reads and writes alternating
 let supply = v(vdd)[length(v(vdd)) - 1]
-meas tran core_current avg i(vcore) from=605n to=685n
+meas tran core_current avg i(vcore) from=615n to=695n
 let active_mw = -core_current * supply * 1e3
 echo "active_mw = $&active_mw"
 
@@ -168,5 +172,5 @@ echo "code7 = $&code7"
 
 set wr_singlescale
 set wr_vecnames
-wrdata macro_waves.txt v(vdd) v(ready) v(xcore.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7)
+wrdata macro_waves.txt v(vdd) v(ready) v(ce) v(we) v(xcore.wl3) v(xcore.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7)
 .endc

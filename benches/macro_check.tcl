@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Reads the macro bench's waveforms: read-back, calibration done, bitline split at sae.
+# Macro bench figures from its waveforms
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib waves.tcl]
@@ -8,7 +8,9 @@ namespace eval macro {
     # Must match benches/cosim/macro_sequence.sv and the clock source of benches/macro.sp
     variable first_edge 5e-9
     variable period 10e-9
+    variable reset_cycles 3
     variable first_access 36
+    variable early_word 3
     variable strobe 4e-9
 }
 
@@ -22,21 +24,29 @@ proc macro::checkerboard {word} {
     return [expr {$word % 2 ? 0x55 : 0xaa}]
 }
 
-# Reads of the check: {edge index, word, expected byte}
+# Judged reads: {edge index, word, expected byte}. The read of word 1 at first_access + 16 only
+# sets dout before the first judged read and is not counted.
 proc macro::reads {} {
     variable first_access
     set found [list]
     for {set word 0} {$word < 16} {incr word} {
-        lappend found [list [expr {$first_access + 16 + 2 * $word}] $word [macro::checkerboard $word]]
+        lappend found [list [expr {$first_access + 17 + 2 * $word}] $word [macro::checkerboard $word]]
     }
-    for {set word 0} {$word < 16} {incr word} {
-        lappend found [list [expr {$first_access + 48 + $word}] $word [expr {~[macro::checkerboard $word] & 0xff}]]
+    for {set index 0} {$index < 16} {incr index} {
+        set word [expr {$index ^ 1}]
+        lappend found [list [expr {$first_access + 49 + $index}] $word [expr {~[macro::checkerboard $word] & 0xff}]]
     }
     return $found
 }
 
+proc macro::level {columns name t} {
+    waves::at [waves::column $columns time] [waves::column $columns $name] $t
+}
+
 proc macro::figures {columns} {
     variable first_access
+    variable reset_cycles
+    variable early_word
     variable strobe
     variable period
     set times [waves::column $columns time]
@@ -50,7 +60,7 @@ proc macro::figures {columns} {
         lassign $read edge word expected
         set t [expr {[macro::edge_time $edge] + $strobe}]
         for {set bit 0} {$bit < 8} {incr bit} {
-            set level [waves::at $times [waves::column $columns v(dout$bit)] $t]
+            set level [macro::level $columns v(dout$bit) $t]
             set want [expr {($expected >> $bit) & 1}]
             if {($level > $half) == $want} {
                 incr good
@@ -59,8 +69,24 @@ proc macro::figures {columns} {
     }
 
     # calibration over before the first access edge
-    set ready [waves::at $times [waves::column $columns v(ready)] [expr {[macro::edge_time $first_access] - 1e-9}]]
-    set done [expr {$ready > $half ? 1 : 0}]
+    set ready [waves::column $columns v(ready)]
+    set before_access [expr {[macro::edge_time $first_access] - 1e-9}]
+    set done [expr {[macro::level $columns v(ready) $before_access] > $half ? 1 : 0}]
+
+    # The edge that raised ready must have sampled a write, or the case was never tried
+    set start [macro::edge_time $reset_cycles]
+    set figures [list good_bits $good cal_done $done]
+    if {$done} {
+        set risen [waves::crossing $times $ready $half rise $start $before_access]
+        set edge [expr {int(floor(($risen - [macro::edge_time 0]) / $period))}]
+        set sampled [macro::edge_time $edge]
+        foreach name {v(ce) v(we)} {
+            if {[macro::level $columns $name $sampled] < $half} {
+                error "the edge that raised ready sampled no write ($name low at $sampled s)"
+            }
+        }
+        lappend figures ready_edge_wl_v [waves::maximum $times [waves::column $columns v(xcore.wl$early_word)] $start $before_access]
+    }
 
     # smallest bitline split when sae rises, over every read and column
     set sae [waves::column $columns v(xcore.sae)]
@@ -69,12 +95,13 @@ proc macro::figures {columns} {
         set start [macro::edge_time [lindex $read 0]]
         set t [waves::crossing $times $sae $half rise $start [expr {$start + $period}]]
         for {set column 0} {$column < 8} {incr column} {
-            set bl [waves::at $times [waves::column $columns v(xcore.bl$column)] $t]
-            set blb [waves::at $times [waves::column $columns v(xcore.blb$column)] $t]
+            set bl [macro::level $columns v(xcore.bl$column) $t]
+            set blb [macro::level $columns v(xcore.blb$column) $t]
             set split [expr {min($split, abs($bl - $blb))}]
         }
     }
-    return [list good_bits $good cal_done $done split_mv [expr {$split * 1e3}]]
+    lappend figures split_mv [expr {$split * 1e3}]
+    return $figures
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -8,8 +8,4 @@ xcell0 bl blb wl0 vdd vss warh12t
 xcell1 bl blb wl1 vdd vss warh12t
 xprecharge bl blb pre_n wr_en din vdd vss precharge_write
 xsense bl blb sae trim0 trim1 trim2 trim3 trim4 sa_out vdd vss sense_amp
-
-* wire load, 15 um of bitline through the slice
-cbl bl vss 3f
-cblb blb vss 3f
 .ends column_slice

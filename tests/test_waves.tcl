@@ -42,4 +42,20 @@ test waves-text "a word that is no number is an error" -body {
     waves::read [file join $cases waves_text.txt]
 } -returnCodes error -match glob -result "*is no number"
 
+test waves-maximum-peak "the peak inside the window is taken" -body {
+    waves::maximum $times [waves::column $ramp v(a)] 0.2e-9 1.8e-9
+} -result 1.2
+
+test waves-maximum-ends "a window without a point inside takes its interpolated ends" -body {
+    format %.3f [waves::maximum $times [waves::column $ramp v(b)] 1.25e-9 1.5e-9]
+} -result 0.600
+
+test waves-maximum-falling "a falling vector gives its level at the window start" -body {
+    format %.3f [waves::maximum $times [waves::column $ramp v(b)] 0.5e-9 0.9e-9]
+} -result 0.600
+
+test waves-maximum-empty "an empty window is an error" -body {
+    waves::maximum $times [waves::column $ramp v(a)] 1e-9 1e-9
+} -returnCodes error -match glob -result "empty window*"
+
 cleanupTests

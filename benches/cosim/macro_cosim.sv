@@ -22,6 +22,7 @@ module macro_cosim (
 
     macro_sequence stimulus (
         .clk  (clk),
+        .ready(ready),
         .rst_n(rst_n),
         .ce   (ce),
         .we   (we),

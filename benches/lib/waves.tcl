@@ -114,3 +114,18 @@ proc waves::crossing {times values level edge from to} {
     }
     error "no $edge through $level between $from and $to"
 }
+
+# Highest value in [from, to], the ends interpolated
+proc waves::maximum {times values from to} {
+    if {$from >= $to} {
+        error "empty window $from to $to"
+    }
+    set highest [waves::at $times $values $from]
+    set highest [expr {max($highest, [waves::at $times $values $to])}]
+    set i [expr {[waves::index_before $times $from] + 1}]
+    set last [llength $times]
+    for {} {$i < $last && [lindex $times $i] < $to} {incr i} {
+        set highest [expr {max($highest, [lindex $values $i])}]
+    }
+    return $highest
+}

@@ -1,0 +1,189 @@
+# Column slice: two bitcells on a shared vdd rail, precharge and write, sense amplifier
+
+namespace eval column_slice {}
+
+proc column_slice::draw {} {
+    draw::start column_slice
+
+    # trim array at the bottom, the sense amplifier above with its capacitors on the right, the
+    # output latch and the precharge above that
+    set trim [trim_array::draw 0 0 37.5]
+    lassign [dict get $trim box] - - - trimtop
+    set sa [sense_amp::draw_core 14.0 [expr {$trimtop + 1.2}]]
+    set tracks [dict get $sa tracks]
+    lassign [dict get $sa box] - - saright satop
+    set caps [sense_amp::draw_caps [expr {$saright + 1.4}] [expr {$trimtop + 1.2}] {xcdn dn 1.3 xcdp dp 1.3 xcon outn 2.14 xcop outp 2.14}]
+    set y [expr {$satop + 1.0}]
+    set pw [precharge_write::draw 0 $y]
+    set logic [sense_amp::draw_logic 12.0 $y]
+    lassign [dict get $pw box] - - - pwtop
+    lassign [dict get $logic box] lx0 - lx1 ltop
+
+    # bitcells, the upper one mirrored about the shared vdd rail
+    set cy [expr {max($pwtop, $ltop) + 1.2}]
+    set height $warh12t::height
+    box values 0 0 0 0
+    getcell warh12t child 0 0 parent 0um [draw::grid $cy]um
+    getcell warh12t child 0 0 parent 0um [draw::grid [expr {$cy + 2 * $height}]]um v
+
+    # bitlines down through the precharge to the amplifier's inputs on Metal4
+    foreach {net x} $warh12t::bitline {
+        draw::stack 2 4 $x [expr {$cy + 0.6}]
+        draw::rect m3 [expr {$x - 0.1}] [expr {$cy + 0.2}] [expr {$x + 0.1}] [expr {$cy + 0.95}]
+        draw::wire m4 0.2 $x [expr {$cy + 0.6}] $x [dict get $tracks $net]
+        draw::via 3 $x [dict get $pw tracks $net] h
+        draw::via 3 $x [dict get $tracks $net] h
+    }
+
+    # latch outputs up to the output buffers
+    set xend [dict get $sa xend]
+    foreach net {outn outp} x [list [expr {$xend - 0.8}] [expr {$xend - 0.2}]] {
+        set from [dict get $tracks $net]
+        set to [dict get $logic tracks $net]
+        draw::via 3 $x $from h
+        draw::wire m4 0.2 $x $from $x $to
+        draw::via 3 $x $to h
+    }
+
+    # latch outputs down to the trim switches
+    foreach net {outn outp} x [list [expr {$xend + 0.3}] [expr {$xend + 0.9}]] {
+        set from [dict get $tracks $net]
+        set to [dict get $trim tracks $net]
+        draw::via 3 $x $from h
+        draw::wire m4 0.2 $x $from $x $to
+        draw::via 3 $x $to h
+    }
+
+    # capacitor top plates down to their tracks
+    dict for {net point} [dict get $caps points] {
+        lassign $point x y
+        set ty [dict get $tracks $net]
+        draw::wire m4 0.2 $x $y $x $ty
+        draw::via 3 $x $ty h
+        draw::wire m3 0.2 [dict get $sa xend] $ty $x $ty
+    }
+
+    # bottom plates joined and taken down to the vss rail
+    set plates [dict get $caps plates]
+    lassign [lindex $plates 0] ax1 ay1 ax2 ay2
+    lassign [lindex $plates 1] bx1 by1 bx2 by2
+    lassign [lindex $plates 2] cx1 cy1 cx2 cy2
+    lassign [lindex $plates 3] dx1 dy1 dx2 dy2
+    draw::rect m5 $ax1 [expr {$ay1 - 0.6}] $bx2 [expr {$ay1 + 1.0}]
+    draw::rect m5 $cx1 [expr {$cy1 - 1.0}] $dx2 [expr {$cy1 + 1.0}]
+    draw::rect m5 [expr {$bx2 - 1.0}] [expr {$ay1 - 0.6}] $bx2 $dy2
+    set vss [dict get $sa vss]
+    draw::rect m1 [dict get $sa xend] [expr {$vss - 0.2}] [expr {$bx2 - 0.5}] [expr {$vss + 0.2}]
+    foreach x [list [expr {$bx2 - 1.5}] [expr {$bx2 - 0.9}]] {
+        draw::stack 1 5 $x $vss
+    }
+    foreach layer {m2 m3 m4} {
+        draw::rect $layer [expr {$bx2 - 1.7}] [expr {$vss - 0.15}] [expr {$bx2 - 0.7}] [expr {$vss + 0.15}]
+    }
+
+    # switch gate drivers above the capacitors, their lines down to the switches, and their
+    # supplies from the capacitors' vss plate and the output latch's vdd rail
+    set ix0 [expr {$lx1 + 1.5}]
+    set inverters [trim_array::draw_drivers $ix0 [expr {$cy2 + 1.5}]]
+    set lines [concat [dict get $trim lines] [dict get $sa lines]]
+    set x [expr {$ix0 + 0.6}]
+    dict for {net point} [dict get $caps points] {
+        if {[lindex $point 0] < $ix0 + 9.0} {
+            set x [expr {max($x, [lindex $point 0] + 0.9)}]
+        }
+    }
+    dict for {net y} [dict get $inverters tracks] {
+        if {[string match trim? $net]} {
+            continue
+        }
+        set ty [dict get $trim tracks $net]
+        draw::via 3 $x $y h
+        draw::wire m4 0.2 $x $y $x $ty
+        draw::via 3 $x $ty h
+        lappend lines [list m4 $x $ty $y $net]
+        set x [expr {$x + 0.6}]
+    }
+    foreach net {outn outp} x [list [expr {$xend + 0.3}] [expr {$xend + 0.9}]] {
+        lappend lines [list m4 $x [dict get $trim tracks $net] [dict get $tracks $net] $net]
+    }
+    foreach net {outn outp} x [list [expr {$xend - 0.8}] [expr {$xend - 0.2}]] {
+        lappend lines [list m4 $x [dict get $tracks $net] [dict get $logic tracks $net] $net]
+    }
+    foreach {net x} $warh12t::bitline {
+        lappend lines [list m4 $x [dict get $tracks $net] [expr {$cy + 0.6}] $net]
+    }
+    draw::overlaps $lines
+    set ivss [dict get $inverters vss]
+    draw::rect m1 [expr {$ix0 - 0.8}] [expr {$ivss - 0.2}] [expr {$ix0 + 0.2}] [expr {$ivss + 0.2}]
+    draw::rect m5 [expr {$ix0 - 0.9}] [expr {$cy2 - 1.5}] [expr {$ix0 + 0.1}] [expr {$ivss + 0.2}]
+    draw::rect m5 [expr {$ix0 - 0.9}] [expr {$cy2 - 1.5}] [expr {$cx1 + 1.0}] [expr {$cy2 - 0.5}]
+    draw::stack 1 5 [expr {$ix0 - 0.4}] $ivss
+    foreach layer {m2 m3 m4} {
+        draw::rect $layer [expr {$ix0 - 0.8}] [expr {$ivss - 0.2}] [expr {$ix0 - 0.0}] [expr {$ivss + 0.2}]
+    }
+    set lvdd [dict get $logic vdd]
+    set ivdd [dict get $inverters vdd]
+    set sx [expr {$ix0 - 1.2}]
+    draw::rect m1 [expr {$lx1 - 0.2}] [expr {$lvdd - 0.2}] [expr {$sx + 0.2}] [expr {$lvdd + 0.2}]
+    draw::wire m2 0.3 $sx $lvdd $sx $ivdd
+    draw::via 1 $sx $lvdd h
+    draw::rect m1 [expr {$sx - 0.2}] [expr {$ivdd - 0.2}] [expr {$ix0 + 0.2}] [expr {$ivdd + 0.2}]
+    draw::via 1 $sx $ivdd h
+
+    # trim capacitors' bottom plates up to the amplifier's vss rail, left of the bitlines
+    set bar [dict get $trim bar]
+    set vss [dict get $sa vss]
+    draw::rect m5 0.1 [lindex $bar 1] 1.1 [expr {$vss + 0.2}]
+    foreach x {0.3 0.9} {
+        draw::stack 1 5 $x $vss
+    }
+    foreach layer {m2 m3 m4} {
+        draw::rect $layer 0.1 [expr {$vss - 0.15}] 1.1 [expr {$vss + 0.15}]
+    }
+
+    # supplies: vss on a Metal1 strap and vdd on a Metal2 strap at the left edge
+    set rails {}
+    lappend rails vdd [dict get $trim vdd]
+    lappend rails vss [dict get $sa vss] vdd [dict get $sa vdd] vss [dict get $pw vss] vdd [dict get $pw vdd]
+    lappend rails vss $cy vdd [expr {$cy + $height}] vss [expr {$cy + 2 * $height}]
+    set low [dict get $sa vss]
+    set high [expr {$cy + 2 * $height}]
+    draw::rect m1 -1.2 [expr {$low - 0.2}] -0.8 [expr {$high}]
+    draw::rect m2 -0.55 [dict get $trim vdd] -0.25 [expr {$cy + $height}]
+    foreach {net y} $rails {
+        if {$net eq "vss"} {
+            set inner [expr {abs($y - $cy) < 0.01 ? $y + 0.175 : ($y > $cy ? $y - 0.175 : $y)}]
+            draw::rect m1 -1.2 [expr {$inner - 0.15}] 1.3 [expr {$inner + 0.15}]
+        } else {
+            set inner [expr {$y > $cy ? $y : $y}]
+            draw::rect m1 -0.6 [expr {$inner - 0.15}] 1.3 [expr {$inner + 0.15}]
+            draw::via 1 -0.4 $inner h
+        }
+    }
+    draw::rect m1 9.5 [expr {[dict get $pw vss] - 0.2}] 12.1 [expr {[dict get $pw vss] + 0.2}]
+    set sx [expr {$lx0 - 0.15}]
+    draw::wire m2 0.3 $sx [dict get $sa vdd] $sx [dict get $logic vdd]
+    draw::via 1 $sx [dict get $sa vdd] h
+    draw::rect m1 [expr {$lx0 - 0.4}] [expr {[dict get $logic vdd] - 0.2}] [expr {$lx0 + 0.2}] [expr {[dict get $logic vdd] + 0.2}]
+    draw::via 1 $sx [dict get $logic vdd] h
+
+    # ports
+    foreach {net block} {pre_n pw wr_en pw din pw} {
+        draw::label $net m3 1.0 [dict get $pw tracks $net] 1
+    }
+    draw::label sae m3 2.0 [dict get $tracks sae] 1
+    draw::label sa_out m3 [expr {$lx0 + 1.0}] [dict get $logic tracks sa_out] 1
+    draw::label bl m4 [lindex $warh12t::bitline 1] [expr {$cy - 0.3}] 1
+    draw::label blb m4 [lindex $warh12t::bitline 3] [expr {$cy - 0.3}] 1
+    foreach wy [list [expr {$cy + [dict get $warh12t::level w] - 0.03}] [expr {$cy + 2 * $height - [dict get $warh12t::level w] + 0.03}]] {
+        draw::rect m3 2.8 [expr {$wy - 0.1}] 3.2 [expr {$wy + 0.1}]
+    }
+    draw::label wl0 m3 3.0 [expr {$cy + [dict get $warh12t::level w] - 0.03}] 1
+    draw::label wl1 m3 3.0 [expr {$cy + 2 * $height - [dict get $warh12t::level w] + 0.03}] 1
+    draw::label vss m1 -1.0 [expr {$low + 0.5}] 1
+    draw::label vdd m2 -0.4 [expr {[dict get $sa vdd] + 0.5}] 1
+    for {set k 0} {$k < $trim_array::bits} {incr k} {
+        draw::label trim$k m3 [expr {$ix0 + 1.0}] [dict get $inverters tracks trim$k] 1
+    }
+    return column_slice
+}
