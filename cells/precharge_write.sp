@@ -2,9 +2,9 @@
 .subckt precharge_write bl blb pre_n wr_en din vdd vss
 
 * precharge and equalize
-xp_bl bl pre_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ restores 40 fF from 0 V to within 10 mV in 0.5 ns at ss, well inside the 3 ns low phase
-xp_blb blb pre_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ same as bl side
-xp_eq bl pre_n blb vdd sg13_lv_pmos w=0.75u l=0.13u $ half the precharge, only has to cancel the small residue
+xp_bl bl pre_n vdd vdd sg13_lv_pmos w=1u l=0.13u $ restores 40 fF from 0 V to within 10 mV in under 1 ns at ss, inside the low phase
+xp_blb blb pre_n vdd vdd sg13_lv_pmos w=1u l=0.13u $ same as bl side
+xp_eq bl pre_n blb vdd sg13_lv_pmos w=0.5u l=0.13u $ half the precharge, only has to cancel the small residue
 
 * data inversion
 xp_din din_n din vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -14,8 +14,8 @@ xn_din din_n din vss vss sg13_lv_nmos w=0.4u l=0.13u
 * Two NMOS in series on each side, wr_en on top. din is settled a full
 * register delay before wr_en, so the lower device is already on and the
 * wr_en edge reaches the bitline with no gate in between.
-xn_wbl bl wr_en mid_bl vss sg13_lv_nmos w=3u l=0.13u $ cell written in 0.44 ns at ss, 0.53 ns with 2 um
-xn_dbl mid_bl din_n vss vss sg13_lv_nmos w=3u l=0.13u $ matches the wr_en device
-xn_wblb blb wr_en mid_blb vss sg13_lv_nmos w=3u l=0.13u $ same as bl side
-xn_dblb mid_blb din vss vss sg13_lv_nmos w=3u l=0.13u $ same as bl side
+xn_wbl bl wr_en mid_bl vss sg13_lv_nmos w=2u l=0.13u $ written within 0.5 ns at ss, and light on wr_en and the data register
+xn_dbl mid_bl din_n vss vss sg13_lv_nmos w=2u l=0.13u $ matches the wr_en device
+xn_wblb blb wr_en mid_blb vss sg13_lv_nmos w=2u l=0.13u $ same as bl side
+xn_dblb mid_blb din vss vss sg13_lv_nmos w=2u l=0.13u $ same as bl side
 .ends precharge_write

@@ -1,4 +1,4 @@
-* Row decoder: address buffers, two 2-to-4 predecoders gated by wl_en, one NAND2 per row
+* Row decoder: address buffers, two 2-to-4 predecoders, the low one gated by wl_en, one NAND2 per row
 .subckt row_decoder a0 a1 a2 a3 wl_en wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vdd vss
 
 * address buffers
@@ -30,7 +30,9 @@ xp_at3 a3_t a3_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 xn_at3 a3_t a3_b vss vss sg13_lv_nmos w=2u l=0.13u
 
 * predecoders
-* wl_en sits at the top of each NMOS stack because it arrives last.
+* Only the low predecoders take wl_en, so a row needs wl_en and the high
+* address stays decoded between accesses. wl_en sits at the top of each NMOS
+* stack because it arrives last.
 xp_low0e low0_n wl_en vdd vdd sg13_lv_pmos w=1u l=0.13u $ light load on the address lines
 xp_low0b low0_n a1_n vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp_low0a low0_n a0_n vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -63,37 +65,29 @@ xn_low3b low3_s1 a1_t low3_s0 vss sg13_lv_nmos w=2.5u l=0.13u
 xn_low3a low3_s0 a0_t vss vss sg13_lv_nmos w=2.5u l=0.13u
 xp_low3i low3 low3_n vdd vdd sg13_lv_pmos w=5u l=0.13u
 xn_low3i low3 low3_n vss vss sg13_lv_nmos w=1.5u l=0.13u
-xp_high0e high0_n wl_en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xp_high0b high0_n a3_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp_high0b high0_n a3_n vdd vdd sg13_lv_pmos w=1u l=0.13u $ light load on the address lines
 xp_high0a high0_n a2_n vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn_high0e high0_n wl_en high0_s1 vss sg13_lv_nmos w=2.5u l=0.13u
-xn_high0b high0_s1 a3_n high0_s0 vss sg13_lv_nmos w=2.5u l=0.13u
-xn_high0a high0_s0 a2_n vss vss sg13_lv_nmos w=2.5u l=0.13u
-xp_high0i high0 high0_n vdd vdd sg13_lv_pmos w=5u l=0.13u
+xn_high0b high0_n a3_n high0_s0 vss sg13_lv_nmos w=2u l=0.13u $ two in series, settled before wl_en reaches the low predecoders
+xn_high0a high0_s0 a2_n vss vss sg13_lv_nmos w=2u l=0.13u
+xp_high0i high0 high0_n vdd vdd sg13_lv_pmos w=3u l=0.13u $ drives four row NAND inputs and 40 um of line, only when the high address changes
 xn_high0i high0 high0_n vss vss sg13_lv_nmos w=1.5u l=0.13u
-xp_high1e high1_n wl_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp_high1b high1_n a3_n vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp_high1a high1_n a2_t vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn_high1e high1_n wl_en high1_s1 vss sg13_lv_nmos w=2.5u l=0.13u
-xn_high1b high1_s1 a3_n high1_s0 vss sg13_lv_nmos w=2.5u l=0.13u
-xn_high1a high1_s0 a2_t vss vss sg13_lv_nmos w=2.5u l=0.13u
-xp_high1i high1 high1_n vdd vdd sg13_lv_pmos w=5u l=0.13u
+xn_high1b high1_n a3_n high1_s0 vss sg13_lv_nmos w=2u l=0.13u
+xn_high1a high1_s0 a2_t vss vss sg13_lv_nmos w=2u l=0.13u
+xp_high1i high1 high1_n vdd vdd sg13_lv_pmos w=3u l=0.13u
 xn_high1i high1 high1_n vss vss sg13_lv_nmos w=1.5u l=0.13u
-xp_high2e high2_n wl_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp_high2b high2_n a3_t vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp_high2a high2_n a2_n vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn_high2e high2_n wl_en high2_s1 vss sg13_lv_nmos w=2.5u l=0.13u
-xn_high2b high2_s1 a3_t high2_s0 vss sg13_lv_nmos w=2.5u l=0.13u
-xn_high2a high2_s0 a2_n vss vss sg13_lv_nmos w=2.5u l=0.13u
-xp_high2i high2 high2_n vdd vdd sg13_lv_pmos w=5u l=0.13u
+xn_high2b high2_n a3_t high2_s0 vss sg13_lv_nmos w=2u l=0.13u
+xn_high2a high2_s0 a2_n vss vss sg13_lv_nmos w=2u l=0.13u
+xp_high2i high2 high2_n vdd vdd sg13_lv_pmos w=3u l=0.13u
 xn_high2i high2 high2_n vss vss sg13_lv_nmos w=1.5u l=0.13u
-xp_high3e high3_n wl_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp_high3b high3_n a3_t vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp_high3a high3_n a2_t vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn_high3e high3_n wl_en high3_s1 vss sg13_lv_nmos w=2.5u l=0.13u
-xn_high3b high3_s1 a3_t high3_s0 vss sg13_lv_nmos w=2.5u l=0.13u
-xn_high3a high3_s0 a2_t vss vss sg13_lv_nmos w=2.5u l=0.13u
-xp_high3i high3 high3_n vdd vdd sg13_lv_pmos w=5u l=0.13u
+xn_high3b high3_n a3_t high3_s0 vss sg13_lv_nmos w=2u l=0.13u
+xn_high3a high3_s0 a2_t vss vss sg13_lv_nmos w=2u l=0.13u
+xp_high3i high3 high3_n vdd vdd sg13_lv_pmos w=3u l=0.13u
 xn_high3i high3 high3_n vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * row gates

@@ -41,25 +41,28 @@ xdin_buffer din din_source vdd_bench 0 sg13g2_buf_1
 * cal comes from a flip-flop of the controller, so it changes after the edge
 xcal_buffer cal cal_source vdd_bench 0 sg13g2_buf_1
 
-* input registers
+* input registers and the data clock gate, as in the core
+xdin_enable din_enable ce vdd we vdd 0 sg13g2_and3_1
+xdin_gate din_clk clk din_enable vdd 0 sg13g2_lgcp_1
 xreg_ce ce_q ce_qn clk_reg ce rst_n vdd 0 sg13g2_dfrbp_1
 xreg_we we_q we_qn clk_reg we rst_n vdd 0 sg13g2_dfrbp_1
 xreg_addr0 a_q0 a_qn0 clk_reg addr0 rst_n vdd 0 sg13g2_dfrbp_1
 xreg_addr1 a_q1 a_qn1 clk_reg addr1 rst_n vdd 0 sg13g2_dfrbp_1
 xreg_addr2 a_q2 a_qn2 clk_reg addr2 rst_n vdd 0 sg13g2_dfrbp_1
 xreg_addr3 a_q3 a_qn3 clk_reg addr3 rst_n vdd 0 sg13g2_dfrbp_1
-xreg_din d_q0 d_qn0 clk_reg din rst_n vdd 0 sg13g2_dfrbp_1
-* the other 7 data registers on clk_reg
-xreg_load0 load_q0 load_qn0 clk_reg 0 rst_n vdd 0 sg13g2_dfrbp_1
-xreg_load1 load_q1 load_qn1 clk_reg 0 rst_n vdd 0 sg13g2_dfrbp_1
-xreg_load2 load_q2 load_qn2 clk_reg 0 rst_n vdd 0 sg13g2_dfrbp_1
-xreg_load3 load_q3 load_qn3 clk_reg 0 rst_n vdd 0 sg13g2_dfrbp_1
-xreg_load4 load_q4 load_qn4 clk_reg 0 rst_n vdd 0 sg13g2_dfrbp_1
-xreg_load5 load_q5 load_qn5 clk_reg 0 rst_n vdd 0 sg13g2_dfrbp_1
-xreg_load6 load_q6 load_qn6 clk_reg 0 rst_n vdd 0 sg13g2_dfrbp_1
+xreg_din d_q0 d_qn0 din_clk din rst_n vdd 0 sg13g2_dfrbp_1
+* the other 7 data registers on the gated data clock
+xreg_load0 load_q0 load_qn0 din_clk 0 rst_n vdd 0 sg13g2_dfrbp_1
+xreg_load1 load_q1 load_qn1 din_clk 0 rst_n vdd 0 sg13g2_dfrbp_1
+xreg_load2 load_q2 load_qn2 din_clk 0 rst_n vdd 0 sg13g2_dfrbp_1
+xreg_load3 load_q3 load_qn3 din_clk 0 rst_n vdd 0 sg13g2_dfrbp_1
+xreg_load4 load_q4 load_qn4 din_clk 0 rst_n vdd 0 sg13g2_dfrbp_1
+xreg_load5 load_q5 load_qn5 din_clk 0 rst_n vdd 0 sg13g2_dfrbp_1
+xreg_load6 load_q6 load_qn6 din_clk 0 rst_n vdd 0 sg13g2_dfrbp_1
 
 * blocks under test
-xtiming clk ce_q we_q cal clk_reg pre_n wl_en wr_en sae vdd 0 timing_gen
+xtiming clk rst_n ce_q we_q cal clk_reg pre_n wl_en wr_en sae vdd 0 timing_gen
+xclock_reg clk_reg clk vdd 0 sg13g2_buf_4
 xdecoder a_q0 a_q1 a_q2 a_q3 wl_en wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vdd 0 row_decoder
 xdriver0 wlb0 wl0 vdd 0 wl_driver
 xdriver1 wlb1 wl1 vdd 0 wl_driver
@@ -98,32 +101,33 @@ xcell13 bl0 blb0 wl13 vdd 0 warh12t
 xcell14 bl0 blb0 wl14 vdd 0 warh12t
 xcell15 bl0 blb0 wl15 vdd 0 warh12t
 
-* columns 1 to 7, words 2 and 3 only, for the control and wordline loads
-xprecharge1 bl1 blb1 pre_n wr_en d_q0 vdd 0 precharge_write
+* columns 1 to 7, words 2 and 3 only, for the control and wordline loads; their data input is
+* held low, so the data register drives one column as in the core
+xprecharge1 bl1 blb1 pre_n wr_en 0 vdd 0 precharge_write
 xsense1 bl1 blb1 sae 0 0 0 0 0 sa_out1 vdd 0 sense_amp
 xcell2_1 bl1 blb1 wl2 vdd 0 warh12t
 xcell3_1 bl1 blb1 wl3 vdd 0 warh12t
-xprecharge2 bl2 blb2 pre_n wr_en d_q0 vdd 0 precharge_write
+xprecharge2 bl2 blb2 pre_n wr_en 0 vdd 0 precharge_write
 xsense2 bl2 blb2 sae 0 0 0 0 0 sa_out2 vdd 0 sense_amp
 xcell2_2 bl2 blb2 wl2 vdd 0 warh12t
 xcell3_2 bl2 blb2 wl3 vdd 0 warh12t
-xprecharge3 bl3 blb3 pre_n wr_en d_q0 vdd 0 precharge_write
+xprecharge3 bl3 blb3 pre_n wr_en 0 vdd 0 precharge_write
 xsense3 bl3 blb3 sae 0 0 0 0 0 sa_out3 vdd 0 sense_amp
 xcell2_3 bl3 blb3 wl2 vdd 0 warh12t
 xcell3_3 bl3 blb3 wl3 vdd 0 warh12t
-xprecharge4 bl4 blb4 pre_n wr_en d_q0 vdd 0 precharge_write
+xprecharge4 bl4 blb4 pre_n wr_en 0 vdd 0 precharge_write
 xsense4 bl4 blb4 sae 0 0 0 0 0 sa_out4 vdd 0 sense_amp
 xcell2_4 bl4 blb4 wl2 vdd 0 warh12t
 xcell3_4 bl4 blb4 wl3 vdd 0 warh12t
-xprecharge5 bl5 blb5 pre_n wr_en d_q0 vdd 0 precharge_write
+xprecharge5 bl5 blb5 pre_n wr_en 0 vdd 0 precharge_write
 xsense5 bl5 blb5 sae 0 0 0 0 0 sa_out5 vdd 0 sense_amp
 xcell2_5 bl5 blb5 wl2 vdd 0 warh12t
 xcell3_5 bl5 blb5 wl3 vdd 0 warh12t
-xprecharge6 bl6 blb6 pre_n wr_en d_q0 vdd 0 precharge_write
+xprecharge6 bl6 blb6 pre_n wr_en 0 vdd 0 precharge_write
 xsense6 bl6 blb6 sae 0 0 0 0 0 sa_out6 vdd 0 sense_amp
 xcell2_6 bl6 blb6 wl2 vdd 0 warh12t
 xcell3_6 bl6 blb6 wl3 vdd 0 warh12t
-xprecharge7 bl7 blb7 pre_n wr_en d_q0 vdd 0 precharge_write
+xprecharge7 bl7 blb7 pre_n wr_en 0 vdd 0 precharge_write
 xsense7 bl7 blb7 sae 0 0 0 0 0 sa_out7 vdd 0 sense_amp
 xcell2_7 bl7 blb7 wl2 vdd 0 warh12t
 xcell3_7 bl7 blb7 wl3 vdd 0 warh12t
@@ -151,7 +155,8 @@ cwire_pre_n pre_n 0 16f
 cwire_wl_en wl_en 0 6f
 cwire_wr_en wr_en 0 16f
 cwire_sae sae 0 16f
-cwire_clk_reg clk_reg 0 12f
+cwire_clk_reg clk_reg 0 6f
+cwire_din_clk din_clk 0 8f
 cwire_a_q0 a_q0 0 6f
 cwire_a_q1 a_q1 0 6f
 cwire_a_q2 a_q2 0 6f
