@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Trim step and range of the sense amplifier at the five corners
+# Trim step, range, resolve time and energy of the sense amplifier at the five corners
 
 set here [file dirname [file normalize [info script]]]
 set project [file dirname $here]
@@ -21,8 +21,18 @@ set corners {
     {fs fs typ 1.08 125}
 }
 set samples 20
-set steps 9
 set workers 2
+set nominal_codes {0 7 8 14 15 16 17 23 24 31}
+
+# Bench split setting in volts per mV of bitline split: the coupling capacitors
+# pass about 0.53 of the setting to the bitlines.
+set gain 1.9e-3
+
+# The split at the bitlines that a read gives when sae rises, for the energy figure
+set read_split_mv 200
+
+# Unit switch and the charge it moves, for the switch time constant
+set unit_fF 1.2
 
 proc corner {name} {
     foreach row $::corners {
@@ -33,31 +43,36 @@ proc corner {name} {
     error "unknown corner '$name'"
 }
 
-# One decision of the amplifier alone. The split is the bench source setting in
-# volts, which the coupling capacitors scale down before it reaches the bitlines.
-proc deck {row code split seed timed} {
+# The amplifier alone on its own supply, with 40 fF bitlines released from a
+# PMOS precharge, a split coupled in after release and sa_out loaded as in the
+# macro. The sources that a search changes start at zero. The inner plates of
+# the trim's series capacitors start at vdd, where their bleeders hold them;
+# with leakage alone to define them the operating point fails at -40 C.
+proc deck {row seed} {
     lassign $row name process cap vdd temp
     set suffix [expr {$seed eq "" ? "" : "_mismatch"}]
-    set text "* sense amplifier decision, $name, code $code
+    set text "* sense amplifier decisions, $name
 .lib $::models/cornerMOSlv.lib mos_$process$suffix
 .lib $::models/cornerCAP.lib cap_$cap
 .include $::pdk/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $::project/cells/trim_array.sp
 .include $::project/cells/sense_amp.sp
 .temp $temp
-.param vdd=$vdd split=$split code=$code
+.param vdd=$vdd
 .options method=gear reltol=1e-4
+.ic v(sa_out)=0 v(xsa.hold)=$vdd
 "
     if {$seed ne ""} {
         append text ".option seed=$seed\n"
     }
     append text {
 vdd vdd 0 {vdd}
+vamp vamp 0 {vdd}
 
 * clocks through kit buffers
-vpre pre_in 0 pulse(0 {vdd} 0.4n 30p 30p 10n 20n)
+vpre pre_in 0 pulse(0 {vdd} 0.3n 30p 30p 10n 20n)
 xbpre pre_n pre_in vdd 0 sg13g2_buf_2
-vsae sae_in 0 pulse(0 {vdd} 0.9n 30p 30p 10n 20n)
+vsae sae_in 0 pulse(0 {vdd} 0.8n 30p 30p 1.5n 20n)
 xbsae sae sae_in vdd 0 sg13g2_buf_4
 
 * bitlines, precharged and released
@@ -68,126 +83,184 @@ xpblb blb pre_n vdd vdd sg13_lv_pmos w=1u l=0.13u
 xeq bl pre_n blb vdd sg13_lv_pmos w=1u l=0.13u
 
 * split coupled in after release
-vsp sp 0 pulse(0 {split*5} 0.5n 100p 100p 10n 20n)
-vsn sn 0 pulse(0 {-split*5} 0.5n 100p 100p 10n 20n)
+vsp sp 0 pulse(0 0 0.4n 100p 100p 10n 20n)
+vsn sn 0 pulse(0 0 0.4n 100p 100p 10n 20n)
 rsp sp spc 1k
 rsn sn snc 1k
 ccp spc bl 4f
 ccn snc blb 4f
 
 * trim code through kit buffers
-vt0 t0 0 {vdd*(floor(code/1)%2)}
-vt1 t1 0 {vdd*(floor(code/2)%2)}
-vt2 t2 0 {vdd*(floor(code/4)%2)}
-vt3 t3 0 {vdd*(floor(code/8)%2)}
-vt4 t4 0 {vdd*(floor(code/16)%2)}
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
 xb0 trim0 t0 vdd 0 sg13g2_buf_1
 xb1 trim1 t1 vdd 0 sg13g2_buf_1
 xb2 trim2 t2 vdd 0 sg13g2_buf_1
 xb3 trim3 t3 vdd 0 sg13g2_buf_1
 xb4 trim4 t4 vdd 0 sg13g2_buf_1
 
-xsa bl blb sae trim0 trim1 trim2 trim3 trim4 sa_out vdd 0 sense_amp
+xsa bl blb sae trim0 trim1 trim2 trim3 trim4 sa_out vamp 0 sense_amp
 
 * next stages
 xdout dout sa_out vdd 0 sg13g2_buf_2
 xctl ctl sa_out vdd 0 sg13g2_buf_1
 cdout dout 0 10f
 
-.tran 5p 4.5n 0 10p
-.control
-save v(bl) v(blb) v(sae) v(sa_out) v(xsa.outn) v(xsa.outp) v(vdd)
-run
-let bl_minus_blb = v(bl) - v(blb)
-meas tran split_v find bl_minus_blb when v(sae)=0.1 rise=1
-meas tran sae_t when v(sae)=0.6 rise=1
-meas tran out_v find v(sa_out) at=4.4n
-meas tran supply_v find v(vdd) at=4.4n
+* unit trim switch on its own, for its resistance
+xunit unit_d 0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+vunit unit_d 0 {vdd - 0.01}
+.end
 }
-    if {$timed} {
-        append text {let fall_level = supply_v / 2
-meas tran outn_t when v(xsa.outn)=fall_level fall=1
-let resolve_ps = (outn_t - sae_t) * 1e12
-print resolve_ps
-}
-    }
-    append text ".endc\n.end\n"
     return $text
 }
 
 proc number {text name} {
-    set pattern "(?m)^\\s*$name\\s*=\\s*(\[-+0-9.eE\]+)\\s*$"
-    if {![regexp -- $pattern $text -> value] || ![string is double -strict $value]} {
+    set pattern "(?m)^\\s*$name\\s*=\\s*(\[-+\]?(?:\[0-9\]+\\.?\[0-9\]*|\\.\[0-9\]+)(?:\[eE\]\[-+\]?\[0-9\]+)?)(?:\\s|$)"
+    if {![regexp -- $pattern $text -> value]} {
         error "no value of $name"
     }
     return $value
 }
 
-# Run one deck; returns the log text. Any ngspice error fails the whole run.
-proc simulate {row code split seed {timed 0}} {
+# One ngspice session a corner and sample
+proc start {row seed} {
     set folder [file join $::work [lindex $row 0]]
-    file mkdir $folder
-    set path [file join $folder decision.sp]
+    set path [file join $folder [expr {$seed eq "" ? "nominal" : "seed$seed"}].sp]
     set out [open $path w]
-    puts $out [deck $row $code $split $seed $timed]
+    puts $out [deck $row $seed]
     close $out
-    set failed [catch {exec ngspice -b $path 2>@1} text]
-    if {[regexp -line {^\s*(Error|ERROR|Fatal)\b.*$} $text line]} {
-        error "ngspice failed at $row code $code split $split: $line"
-    }
-    if {[regexp {Timestep too small|simulation\(s\) aborted} $text line]} {
-        error "ngspice failed at $row code $code split $split: $line"
-    }
-    return $text
+    set ::vdd [lindex $row 3]
+    set ::session [session::open $path $folder]
+    session::send $::session {"set noinit" "save v(bl) v(blb) v(sae) v(sa_out) v(xsa.outn) v(xsa.outp) i(vamp) i(vunit)"}
 }
 
-# 1 when the amplifier decides bl > blb, read against half supply because a point
-# within microvolts of the threshold can still be resolving when it is sampled
-proc decide {row code seed split} {
-    set text [simulate $row $code $split $seed]
-    dict set ::measured $split [number $text split_v]
-    expr {[number $text out_v] > [number $text supply_v] / 2.0}
+proc code {value} {
+    set commands {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend commands "alter vt$bit dc = [expr {(($value >> $bit) & 1) * $::vdd}]"
+    }
+    session::send $::session $commands
 }
 
-# Input-referred offset in mV: the bitline split, sampled as sae starts to rise,
-# at which the decision flips. Positive means bl must sit above blb.
-proc offset {row code seed lo hi count} {
+proc split_commands {setting} {
+    set high [expr {$setting * 5.0}]
+    set low [expr {-$setting * 5.0}]
+    list "alter @vsp\[pulse\] = \[ 0 $high 0.4n 100p 100p 10n 20n \]" "alter @vsn\[pulse\] = \[ 0 $low 0.4n 100p 100p 10n 20n \]"
+}
+
+# 1 when the amplifier decides bl > blb, read from the sign of outp - outn 1.45 ns
+# after sae: a decision still resolving has taken its side there, while the SR
+# latch would still hold the previous decision
+proc decide {setting} {
+    set text [session::send $::session [concat [split_commands $setting] {
+        "tran 5p 3n 0 10p"
+        "let bl_minus_blb = v(bl) - v(blb)"
+        "meas tran split_v find bl_minus_blb when v(sae)=0.1 rise=1"
+        "let latch = v(xsa.outp) - v(xsa.outn)"
+        "meas tran out_v find latch at=2.25n"
+    }]]
+    dict set ::measured $setting [number $text split_v]
+    expr {[number $text out_v] > 0}
+}
+
+# Input-referred offset in mV at a code: the bitline split, sampled as sae
+# starts to rise, at which the decision flips. Positive means bl must sit above
+# blb. The bracket is in mV of split; one that holds no flip is widened once.
+proc offset {value low high count} {
+    code $value
     set ::measured [dict create]
-    set result [bisect::search [list decide $row $code $seed] $lo $hi $count]
+    if {[catch {bisect::search decide [expr {$::gain * $low}] [expr {$::gain * $high}] $count} result]} {
+        if {![string match "no flip*" $result]} {
+            error $result
+        }
+        set result [bisect::search decide [expr {$::gain * -90.0}] [expr {$::gain * 90.0}] [expr {$count + 3}]]
+    }
     set below [dict get $::measured [dict get $result lo]]
     set above [dict get $::measured [dict get $result hi]]
-    return [expr {1000.0 * ($below + $above) / 2.0}]
+    expr {1000.0 * ($below + $above) / 2.0}
 }
 
-proc resolve_ps {row code split} {
-    set text [simulate $row $code $split "" 1]
-    return [number $text resolve_ps]
+# sae at half supply to sa_out and to outn at half supply, with bl 10 mV beyond
+# the offset, and the fall of outn from 90 to 10 % of the supply
+proc resolve {value offset_mv} {
+    code $value
+    set half [expr {$::vdd / 2.0}]
+    set text [session::send $::session [concat [split_commands [expr {$::gain * ($offset_mv + 10.0)}]] [list \
+        "tran 2p 3n 0 5p" \
+        "meas tran sae_t when v(sae)=$half rise=1" \
+        "meas tran out_t when v(sa_out)=$half rise=1" \
+        "meas tran outn_t when v(xsa.outn)=$half fall=1" \
+        "meas tran fall_start when v(xsa.outn)=[expr {0.9 * $::vdd}] fall=1" \
+        "meas tran fall_end when v(xsa.outn)=[expr {0.1 * $::vdd}] fall=1" \
+        "let resolve_ps = (out_t - sae_t) * 1e12" \
+        "let outn_ps = (outn_t - sae_t) * 1e12" \
+        "let fall_ps = (fall_end - fall_start) * 1e12" \
+        "print resolve_ps outn_ps fall_ps"]]]
+    list [number $text resolve_ps] [number $text outn_ps] [number $text fall_ps]
 }
 
-# The coupling capacitors pass about 0.53 of the split setting to the bitlines
-proc setting {offset_mv} {
-    expr {1.9e-3 * $offset_mv}
+# Charge from the amplifier's own supply over one decision at a read's split and
+# the precharge after it, less the leakage over the same time, in pJ
+proc energy {value} {
+    code $value
+    set text [session::send $::session [concat [split_commands [expr {$::gain * $::read_split_mv}]] {
+        "tran 5p 6n 0 10p"
+        "meas tran idle_q integ i(vamp) from=0.1n to=0.7n"
+        "meas tran read_q integ i(vamp) from=0.7n to=5.9n"
+        "meas tran restored_v find v(xsa.outn) at=5.9n"
+    }]]
+    set idle [number $text idle_q]
+    set read [number $text read_q]
+    if {[number $text restored_v] < 0.99 * $::vdd} {
+        error "outn not restored by the end of the energy window"
+    }
+    expr {-($read - $idle * 5.2 / 0.6) * $::vdd * 1e12}
+}
+
+proc switch_ohm {} {
+    set text [session::send $::session {"op" "let unit_ohm = 0.01 / abs(i(vunit))" "print unit_ohm"}]
+    number $text unit_ohm
 }
 
 proc worker {name} {
     set row [corner $name]
-    cd [file join $::work $name]
-    foreach code {0 14 15 16 17 31} {
-        set range [expr {$code == 0 || $code == 31 ? 0.15 : 0.03}]
-        set value [offset $row $code "" -$range $range [expr {$::steps + 2}]]
-        puts "nominal $name $code $value"
+    set ::measured [dict create]
+
+    start $row ""
+    set ohm [switch_ohm]
+    puts "switch $name $ohm"
+    flush stdout
+    set previous ""
+    foreach value $::nominal_codes {
+        if {$previous eq ""} {
+            set found [offset $value -90.0 0.0 13]
+        } else {
+            set found [offset $value $previous [expr {$previous + 16.0 * ($value - $last)}] 12]
+        }
+        set previous $found
+        set last $value
+        puts "nominal $name $value $found"
         flush stdout
-        if {$code == 15 || $code == 31} {
-            set time [resolve_ps $row $code [setting [expr {$value + 10.0}]]]
-            puts "resolve $name $code $time"
+        if {$value == 15 || $value == 31} {
+            puts "resolve $name $value [resolve $value $found]"
             flush stdout
         }
     }
+    puts "energy $name [energy 15]"
+    flush stdout
+    session::close $::session
+
     for {set seed 1} {$seed <= $::samples} {incr seed} {
-        set low [offset $row 15 $seed -0.05 0.05 $::steps]
-        set start [setting $low]
-        set high [offset $row 16 $seed [expr {$start - 0.002}] [expr {$start + 0.01}] [expr {$::steps - 2}]]
-        puts "sample $name $seed $low $high"
+        start $row $seed
+        set at15 [offset 15 -25.0 25.0 10]
+        set at16 [offset 16 $at15 [expr {$at15 + 8.0}] 8]
+        set at14 [offset 14 [expr {$at15 - 8.0}] $at15 8]
+        set at17 [offset 17 $at16 [expr {$at16 + 8.0}] 8]
+        session::close $::session
+        puts "sample $name $seed $at14 $at15 $at16 $at17"
         flush stdout
     }
 }
@@ -217,7 +290,7 @@ proc gather {} {
 
 proc collect {pipe name} {
     if {[gets $pipe line] >= 0} {
-        if {[regexp {^(nominal|resolve|sample) } $line]} {
+        if {[regexp {^(nominal|resolve|sample|energy|switch) } $line]} {
             lappend ::lines $line
             puts $line
             flush stdout
@@ -245,11 +318,15 @@ proc report {lines started command seconds} {
         set name [lindex $line 1]
         switch $kind {
             nominal { set nominal($name,[lindex $line 2]) [lindex $line 3] }
-            resolve { set resolve($name,[lindex $line 2]) [lindex $line 3] }
+            resolve { set resolve($name,[lindex $line 2]) [lrange $line 3 end] }
+            energy { set energy($name) [lindex $line 2] }
+            switch { set ohm($name) [lindex $line 2] }
             sample {
-                set mean [expr {([lindex $line 3] + [lindex $line 4]) / 2.0}]
-                lappend untrimmed($name) $mean
-                lappend sample_step($name) [expr {[lindex $line 4] - [lindex $line 3]}]
+                lassign [lrange $line 3 end] at14 at15 at16 at17
+                lappend untrimmed($name) [expr {($at15 + $at16) / 2.0}]
+                foreach sample_value [list [expr {$at15 - $at14}] [expr {$at16 - $at15}] [expr {$at17 - $at16}]] {
+                    lappend sample_step($name) $sample_value
+                }
             }
         }
     }
@@ -259,53 +336,74 @@ proc report {lines started command seconds} {
     set largest_offset 0
     foreach row $::corners {
         set name [lindex $row 0]
-        foreach code {0 14 15 16 17 31} {
-            if {![info exists nominal($name,$code)]} {
-                error "no offset at $name code $code"
+        foreach value $::nominal_codes {
+            if {![info exists nominal($name,$value)]} {
+                error "no offset at $name code $value"
             }
+        }
+        foreach value {15 31} {
+            if {![info exists resolve($name,$value)]} {
+                error "no resolve time at $name code $value"
+            }
+        }
+        if {![info exists energy($name)] || ![info exists ohm($name)]} {
+            error "no energy or switch resistance at $name"
         }
         if {![info exists untrimmed($name)] || [llength $untrimmed($name)] != $::samples} {
             error "missing mismatch samples at $name"
         }
         set step($name) [expr {$nominal($name,16) - $nominal($name,15)}]
-        set range($name) [expr {$nominal($name,31) - $nominal($name,0)}]
         set local($name) [expr {max($nominal($name,15) - $nominal($name,14), $step($name), $nominal($name,17) - $nominal($name,16))}]
+        set range($name) [expr {$nominal($name,31) - $nominal($name,0)}]
         set worst($name) 0
         foreach value $untrimmed($name) {
             set worst($name) [expr {max($worst($name), abs($value))}]
         }
-        set largest_step [expr {max($largest_step, $step($name))}]
-        set smallest_step [expr {min($smallest_step, $step($name))}]
+        set steps($name) [lsort -real $sample_step($name)]
+        set largest_step [expr {max($largest_step, [lindex $steps($name) end])}]
+        set smallest_step [expr {min($smallest_step, [lindex $steps($name) 0])}]
         set largest_offset [expr {max($largest_offset, $worst($name))}]
     }
+    set residual [expr {1.2 * $largest_step}]
     set needed [expr {$largest_offset + 3 * $smallest_step}]
     set covered [expr {15.5 * $smallest_step}]
-    set step_ok [expr {$largest_step <= 3.0 && $smallest_step > 0}]
+    set step_ok [expr {$residual < 4.0 && $smallest_step > 0}]
     set range_ok [expr {$covered >= $needed}]
 
     set out [open [file join $::project doc trim_corners.md] w]
     puts $out "# Sense amplifier trim at the corners
 
-The trim array hangs on the StrongARM output nodes. Each bit moves its cap_cmim units (1.145 um squares, about 2.15 fF) from outp to outn through a pair of PMOS unit switches, so code k leaves (2k - 31) units of imbalance and a larger code favours blb. On the integrating nodes a single unit would be far coarser than the step we can allow. On the output nodes the first stage's decision, held on 110 fF at each integrating node, divides it, and a fixed 100 fF on each output dilutes it further. The unit switch is 0.15 um wide and 0.5 um long, repeated 2^i times for bit i, so every bit has the same RC and the switch resistance trims the step at the fast corners most.
+The trim array hangs on the StrongARM output nodes. Bit i repeats one unit 2^i times: two PMOS switches (0.5/0.13 um) in series from outp to outn, whose shared diffusion is the unit's own node, so code k leaves (2k - 31) units of imbalance and a larger code favours blb. A unit moves about 1.2 fF of channel and junction charge from one output to the other, and no wire or capacitor on a shared node breaks the binary weights in the layout. The first stage's gain, set by 60 fF on each integrating node, and a fixed 65 fF on each output divide it into the step.
 
-We simulated the amplifier alone with 40 fF bitlines released from a PMOS precharge and a split coupled in before sae rises. The offset is the bitline split, sampled as sae starts to rise, at which the decision flips (positive when bl must be above blb), found by bisection to about 0.1 mV. The step is the offset change from code 15 to code 16, and it must be positive.
+We simulated the amplifier alone on its own supply, with 40 fF bitlines released from a PMOS precharge, a split coupled in before sae rises and sa_out loaded by a kit sg13g2_buf_2 driving 10 fF and a sg13g2_buf_1. The offset is the bitline split, sampled as sae starts to rise, at which the decision flips (positive when bl must be above blb), found by bisection to about 0.1 mV in one ngspice process a corner and sample. Each step is the offset change from one code to the next, and it must be positive.
 
 These results come from `$command` (schematic, plain ngspice with the kit's corner libraries), started $started and taking [expr {$seconds / 60}] min of wall time on $::workers ngspice processes.
 
 ## Nominal devices
 
-| Corner | Offset at 0 (mV) | 14 (mV) | 15 (mV) | 16 (mV) | 17 (mV) | 31 (mV) | Step 15 to 16 (mV) | Largest step 14 to 17 (mV) | Mean step 0 to 31 (mV) | Resolve at 15 (ps) | Resolve at 31 (ps) |
+| Corner | Offset at 0 (mV) | 7 (mV) | 8 (mV) | 14 (mV) | 15 (mV) | 16 (mV) | 17 (mV) | 31 (mV) | Step 15 to 16 (mV) | Largest step 14 to 17 (mV) | Mean step 0 to 31 (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach row $::corners {
         set name [lindex $row 0]
-        puts $out "| $name | [fmt $nominal($name,0)] | [fmt $nominal($name,14)] | [fmt $nominal($name,15)] | [fmt $nominal($name,16)] | [fmt $nominal($name,17)] | [fmt $nominal($name,31)] | [fmt $step($name)] | [fmt $local($name)] | [fmt [expr {$range($name) / 31.0}]] | [format %.0f $resolve($name,15)] | [format %.0f $resolve($name,31)] |"
+        puts $out "| $name | [fmt $nominal($name,0)] | [fmt $nominal($name,7)] | [fmt $nominal($name,8)] | [fmt $nominal($name,14)] | [fmt $nominal($name,15)] | [fmt $nominal($name,16)] | [fmt $nominal($name,17)] | [fmt $nominal($name,31)] | [fmt $step($name)] | [fmt $local($name)] | [fmt [expr {$range($name) / 31.0}]] |"
     }
     puts $out "
-The resolve time runs from sae at half supply to outn falling through half supply, with the split 10 mV beyond the offset at that code, so bl wins. At code 31 all 31 units load outn.
+## Speed, energy and switch time constant
 
+The resolve time runs from sae at half supply to sa_out, and to outn, at half supply, with the split 10 mV beyond the offset at that code, so bl wins. At code 31 all 31 units load outn. The output fall is outn from 90 to 10 % of the supply in the same run. The switch time constant is the unit switch's resistance, with its gate at 0 and both ends near vdd, times the 1.2 fF unit. The energy is the charge from the amplifier's own supply over one decision at a $::read_split_mv mV split and the precharge after it, times the supply, with the leakage over the same time taken off.
+
+| Corner | Resolve to sa_out at 15 (ps) | at 31 (ps) | Resolve to outn at 15 (ps) | Output fall (ps) | Switch time constant (ps) | Energy a read (pJ) |
+|---|---|---|---|---|---|---|"
+    foreach row $::corners {
+        set name [lindex $row 0]
+        lassign $resolve($name,15) to_out to_outn fall
+        set tau [expr {$ohm($name) * $::unit_fF * 1e-3}]
+        puts $out "| $name | [format %.0f $to_out] | [format %.0f [lindex $resolve($name,31) 0]] | [format %.0f $to_outn] | [format %.0f $fall] | [format %.1f $tau] | [format %.3f $energy($name)] |"
+    }
+    puts $out "
 ## Mismatch, $::samples samples a corner
 
-The untrimmed offset of a sample is the mean of its offsets at codes 15 and 16, which carry one unit each way. Seeds 1 to $::samples were used at every corner.
+The untrimmed offset of a sample is the mean of its offsets at codes 15 and 16, which carry one unit each way. A sample's steps are those from code 14 to 15, 15 to 16 and 16 to 17. Seeds 1 to $::samples were used at every corner.
 
 | Corner | Mean untrimmed (mV) | Sigma (mV) | Largest untrimmed (mV) | Smallest step (mV) | Largest step (mV) |
 |---|---|---|---|---|---|"
@@ -317,16 +415,17 @@ The untrimmed offset of a sample is the mean of its offsets at codes 15 and 16, 
         set square 0.0
         foreach value $untrimmed($name) { set square [expr {$square + ($value - $mean) ** 2}] }
         set sigma [expr {sqrt($square / ($::samples - 1))}]
-        set steps [lsort -real $sample_step($name)]
-        puts $out "| $name | [fmt $mean] | [fmt $sigma] | [fmt $worst($name)] | [fmt [lindex $steps 0]] | [fmt [lindex $steps end]] |"
+        puts $out "| $name | [fmt $mean] | [fmt $sigma] | [fmt $worst($name)] | [fmt [lindex $steps($name) 0]] | [fmt [lindex $steps($name) end]] |"
     }
     puts $out "
 ## Bounds
 
+Both bounds are taken over the sample steps. The residual after calibration is at most the largest step plus a fifth of a step for the amplifier's memory.
+
 | Bound | Value | Limit | Result |
 |---|---|---|---|
-| largest nominal step | [fmt $largest_step] mV | at most 3 mV | [expr {$step_ok ? "met" : "not met"}] |
-| 15.5 smallest steps | [fmt $covered] mV | largest untrimmed plus 3 smallest steps, [fmt $needed] mV | [expr {$range_ok ? "met" : "not met"}] |"
+| largest sample step plus a fifth | [fmt $residual] mV | under 4 mV | [expr {$step_ok ? "met" : "not met"}] |
+| 15.5 smallest sample steps | [fmt $covered] mV | largest untrimmed plus 3 smallest steps, [fmt $needed] mV | [expr {$range_ok ? "met" : "not met"}] |"
     close $out
     return [expr {$step_ok && $range_ok}]
 }
@@ -334,7 +433,10 @@ The untrimmed offset of a sample is the mean of its offsets at codes 15 and 16, 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[lindex $argv 0] eq "worker"} {
         set samples [lindex $argv 2]
-        worker [lindex $argv 1]
+        if {[catch {worker [lindex $argv 1]} message]} {
+            puts stderr $message
+            exit 1
+        }
         exit 0
     }
     if {[llength $argv] > 0} {

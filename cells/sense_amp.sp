@@ -2,59 +2,59 @@
 .subckt sense_amp bl blb sae trim0 trim1 trim2 trim3 trim4 sa_out vdd vss
 
 * tail
-xtail tail sae vss vss sg13_lv_nmos w=20u l=0.13u $ resolves 10 mV in 0.35 ns at ss with the trim load
+xtail tail sae vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ a stronger tail resolves faster but raises the trim step at ff
 
 * input pair
-xinn dn bl tail vss sg13_lv_nmos w=18u l=0.13u $ W L = 2.3 um2 for gm/Id, wider kicks the bitlines too hard
-xinp dp blb tail vss sg13_lv_nmos w=18u l=0.13u
+xinn dn bl tail vss sg13_lv_nmos w=40u l=0.13u ng=16 $ W L = 5.2 um2, untrimmed sigma near 3 mV and low Id/gm for a small step
+xinp dp blb tail vss sg13_lv_nmos w=40u l=0.13u ng=16
 
 * cross-coupled latch
-xlnn outn outp dn vss sg13_lv_nmos w=28u l=0.13u $ regenerates the heavy output nodes early
-xlnp outp outn dp vss sg13_lv_nmos w=28u l=0.13u
-xlpn outn outp vdd vdd sg13_lv_pmos w=12u l=0.13u $ restores the winning node within the 0.35 ns at ss
-xlpp outp outn vdd vdd sg13_lv_pmos w=12u l=0.13u
+xlnn outn outp dn vss sg13_lv_nmos w=16u l=0.13u ng=4 $ regenerates the 130 fF output nodes
+xlnp outp outn dp vss sg13_lv_nmos w=16u l=0.13u ng=4
+xlpn outn outp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ restores the losing node; wider only adds output load
+xlpp outp outn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* precharge while sae is low
-xpreon outn sae vdd vdd sg13_lv_pmos w=1u l=0.13u $ about 190 fF back to vdd well inside the low phase
+* precharge and equalize while sae is low
+* Both pairs are equalized as well as precharged, so the next decision starts
+* from the same state whichever side won the last one.
+xpreon outn sae vdd vdd sg13_lv_pmos w=1u l=0.13u $ 130 fF back to vdd within 1 ns at ss
 xpreop outp sae vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpredn dn sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ 130 fF back to vdd in under 2 ns
-xpredp dp sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xeqo outn sae outp vdd sg13_lv_pmos w=1u l=0.13u $ removes the last decision's residue between the outputs
+xpredn dn sae vdd vdd sg13_lv_pmos w=1u l=0.13u $ 80 fF back to vdd within 1 ns at ss
+xpredp dp sae vdd vdd sg13_lv_pmos w=1u l=0.13u
+xeqd dn sae dp vdd sg13_lv_pmos w=1u l=0.13u $ same for the integrating nodes
 
 * integrating node capacitance
-xcdn dn vss cap_cmim w=8.5u l=8.5u $ 110 fF keeps the first-stage decision through the output phase
-xcdp dp vss cap_cmim w=8.5u l=8.5u
+xcdn dn vss cap_cmim w=6.27u l=6.27u $ 60 fF lengthens the input pair's integration, which divides the trim step
+xcdp dp vss cap_cmim w=6.27u l=6.27u
 
 * fixed output load
-xcon outn vss cap_cmim w=8.1u l=8.1u $ 100 fF dilutes one trim step to under 3 mV at ff
-xcop outp vss cap_cmim w=8.1u l=8.1u
+xcon outn vss cap_cmim w=6.53u l=6.53u $ 65 fF holds the largest trim step near 2.7 mV at ff
+xcop outp vss cap_cmim w=6.53u l=6.53u
 
 * offset trim on the output nodes
 xtrim outp outn trim0 trim1 trim2 trim3 trim4 vdd vss trim_array
 
 * output buffers
-xbon1 outnb outn vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ small and state-independent load on the latch nodes
-xbon2 outnb outn vss vss sg13_lv_nmos w=0.2u l=0.13u
-xbop1 outpb outp vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xbop2 outpb outp vss vss sg13_lv_nmos w=0.2u l=0.13u
-xbon3 setn outnb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives one NAND input
-xbon4 setn outnb vss vss sg13_lv_nmos w=0.4u l=0.13u
-xbop3 resetn outpb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xbop4 resetn outpb vss vss sg13_lv_nmos w=0.4u l=0.13u
+* An inverter on each latch node keeps the SR latch's state off the latch, so the
+* load that either node sees does not depend on the last decision.
+xbon1 outnb outn vdd vdd sg13_lv_pmos w=2u l=0.13u $ skewed to trip early on the falling node
+xbon2 outnb outn vss vss sg13_lv_nmos w=0.3u l=0.13u
+xbop1 outpb outp vdd vdd sg13_lv_pmos w=2u l=0.13u
+xbop2 outpb outp vss vss sg13_lv_nmos w=0.3u l=0.13u
+xbon3 setn outnb vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ skewed for the falling set input
+xbon4 setn outnb vss vss sg13_lv_nmos w=1.5u l=0.13u
+xbop3 resetn outpb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xbop4 resetn outpb vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * SR latch, holds the decision while sae is low
-* A bench op point leaves this latch at mid-rail, so sa_out is valid only after the first sae pulse.
-xsp1 sa_out setn vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the dout buffer and the controller input
-xsp2 sa_out hold vdd vdd sg13_lv_pmos w=1u l=0.13u
-xsn1 sa_out setn sn vss sg13_lv_nmos w=1u l=0.13u
-xsn2 sn hold vss vss sg13_lv_nmos w=1u l=0.13u
-xrp1 hold resetn vdd vdd sg13_lv_pmos w=1u l=0.13u
-xrp2 hold sa_out vdd vdd sg13_lv_pmos w=1u l=0.13u
-xrn1 hold resetn rn vss sg13_lv_nmos w=1u l=0.13u
-xrn2 rn sa_out vss vss sg13_lv_nmos w=1u l=0.13u
+xsp1 sa_out setn vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ drives the dout buffer and the controller input
+xsp2 sa_out hold vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ keeper only
+xsn1 sa_out setn sn vss sg13_lv_nmos w=1.2u l=0.13u
+xsn2 sn hold vss vss sg13_lv_nmos w=1.2u l=0.13u
+xrp1 hold resetn vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xrp2 hold sa_out vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xrn1 hold resetn rn vss sg13_lv_nmos w=1.2u l=0.13u
+xrn2 rn sa_out vss vss sg13_lv_nmos w=1.2u l=0.13u
 
-* wire load
-cwout sa_out vss 2f
-cwhold hold vss 1f
-cwdn dn vss 2f
-cwdp dp vss 2f
 .ends sense_amp

@@ -1,38 +1,50 @@
 # Sense amplifier trim at the corners
 
-The trim array hangs on the StrongARM output nodes. Each bit moves its cap_cmim units (1.145 um squares, about 2.15 fF) from outp to outn through a pair of PMOS unit switches, so code k leaves (2k - 31) units of imbalance and a larger code favours blb. On the integrating nodes a single unit would be far coarser than the step we can allow. On the output nodes the first stage's decision, held on 110 fF at each integrating node, divides it, and a fixed 100 fF on each output dilutes it further. The unit switch is 0.15 um wide and 0.5 um long, repeated 2^i times for bit i, so every bit has the same RC and the switch resistance trims the step at the fast corners most.
+The trim array hangs on the StrongARM output nodes. Bit i repeats one unit 2^i times: two PMOS switches (0.5/0.13 um) in series from outp to outn, whose shared diffusion is the unit's own node, so code k leaves (2k - 31) units of imbalance and a larger code favours blb. A unit moves about 1.2 fF of channel and junction charge from one output to the other, and no wire or capacitor on a shared node breaks the binary weights in the layout. The first stage's gain, set by 60 fF on each integrating node, and a fixed 65 fF on each output divide it into the step.
 
-We simulated the amplifier alone with 40 fF bitlines released from a PMOS precharge and a split coupled in before sae rises. The offset is the bitline split, sampled as sae starts to rise, at which the decision flips (positive when bl must be above blb), found by bisection to about 0.1 mV. The step is the offset change from code 15 to code 16, and it must be positive.
+We simulated the amplifier alone on its own supply, with 40 fF bitlines released from a PMOS precharge, a split coupled in before sae rises and sa_out loaded by a kit sg13g2_buf_2 driving 10 fF and a sg13g2_buf_1. The offset is the bitline split, sampled as sae starts to rise, at which the decision flips (positive when bl must be above blb), found by bisection to about 0.1 mV in one ngspice process a corner and sample. Each step is the offset change from one code to the next, and it must be positive.
 
-These results come from `tclsh benches/trim_corners.tcl 20 2` (schematic, plain ngspice with the kit's corner libraries), started 2026-12-23 05:12 UTC and taking 33 min of wall time on 2 ngspice processes.
+These results come from `tclsh benches/trim_corners.tcl 20 2` (schematic, plain ngspice with the kit's corner libraries), started 2026-12-23 22:20 UTC and taking 47 min of wall time on 2 ngspice processes.
 
 ## Nominal devices
 
-| Corner | Offset at 0 (mV) | 14 (mV) | 15 (mV) | 16 (mV) | 17 (mV) | 31 (mV) | Step 15 to 16 (mV) | Largest step 14 to 17 (mV) | Mean step 0 to 31 (mV) | Resolve at 15 (ps) | Resolve at 31 (ps) |
+| Corner | Offset at 0 (mV) | 7 (mV) | 8 (mV) | 14 (mV) | 15 (mV) | 16 (mV) | 17 (mV) | 31 (mV) | Step 15 to 16 (mV) | Largest step 14 to 17 (mV) | Mean step 0 to 31 (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -33.88 | -3.26 | -1.07 | 0.97 | 3.15 | 33.88 | 2.04 | 2.18 | 2.19 | 185 | 177 |
-| ss | -26.55 | -2.56 | -0.87 | 0.92 | 2.62 | 26.64 | 1.80 | 1.80 | 1.72 | 342 | 323 |
-| ff | -44.66 | -4.22 | -1.30 | 0.70 | 3.62 | 44.15 | 2.00 | 2.92 | 2.86 | 131 | 124 |
-| sf | -31.69 | -3.04 | -1.01 | 0.92 | 2.95 | 31.69 | 1.93 | 2.03 | 2.04 | 285 | 268 |
-| fs | -30.82 | -2.97 | -1.00 | 0.97 | 2.94 | 30.82 | 1.97 | 1.97 | 1.99 | 199 | 191 |
+| tt | -31.71 | -17.30 | -15.26 | -3.03 | -1.01 | 1.02 | 3.05 | 31.72 | 2.03 | 2.03 | 2.05 |
+| ss | -18.68 | -10.21 | -9.00 | -1.79 | -0.60 | 0.60 | 1.80 | 18.69 | 1.20 | 1.20 | 1.21 |
+| ff | -52.39 | -28.55 | -25.19 | -5.01 | -1.66 | 1.70 | 5.05 | 52.42 | 3.36 | 3.36 | 3.38 |
+| sf | -22.27 | -12.15 | -10.71 | -2.13 | -0.71 | 0.72 | 2.14 | 22.26 | 1.42 | 1.43 | 1.44 |
+| fs | -35.32 | -19.26 | -16.99 | -3.38 | -1.13 | 1.14 | 3.40 | 35.33 | 2.26 | 2.26 | 2.28 |
 
-The resolve time runs from sae at half supply to outn falling through half supply, with the split 10 mV beyond the offset at that code, so bl wins. At code 31 all 31 units load outn.
+## Speed, energy and switch time constant
+
+The resolve time runs from sae at half supply to sa_out, and to outn, at half supply, with the split 10 mV beyond the offset at that code, so bl wins. At code 31 all 31 units load outn. The output fall is outn from 90 to 10 % of the supply in the same run. The switch time constant is the unit switch's resistance, with its gate at 0 and both ends near vdd, times the 1.2 fF unit. The energy is the charge from the amplifier's own supply over one decision at a 200 mV split and the precharge after it, times the supply, with the leakage over the same time taken off.
+
+| Corner | Resolve to sa_out at 15 (ps) | at 31 (ps) | Resolve to outn at 15 (ps) | Output fall (ps) | Switch time constant (ps) | Energy a read (pJ) |
+|---|---|---|---|---|---|---|
+| tt | 332 | 340 | 227 | 251 | 4.4 | 0.550 |
+| ss | 659 | 670 | 438 | 470 | 5.7 | 0.452 |
+| ff | 213 | 219 | 157 | 197 | 3.5 | 0.664 |
+| sf | 516 | 527 | 369 | 396 | 4.2 | 0.437 |
+| fs | 402 | 413 | 262 | 315 | 6.0 | 0.452 |
 
 ## Mismatch, 20 samples a corner
 
-The untrimmed offset of a sample is the mean of its offsets at codes 15 and 16, which carry one unit each way. Seeds 1 to 20 were used at every corner.
+The untrimmed offset of a sample is the mean of its offsets at codes 15 and 16, which carry one unit each way. A sample's steps are those from code 14 to 15, 15 to 16 and 16 to 17. Seeds 1 to 20 were used at every corner.
 
 | Corner | Mean untrimmed (mV) | Sigma (mV) | Largest untrimmed (mV) | Smallest step (mV) | Largest step (mV) |
 |---|---|---|---|---|---|
-| tt | 0.02 | 3.73 | 7.61 | 1.65 | 2.30 |
-| ss | 0.68 | 4.31 | 8.11 | 1.56 | 2.00 |
-| ff | -1.20 | 3.77 | 7.85 | 1.33 | 2.47 |
-| sf | 0.63 | 4.37 | 8.33 | 1.69 | 2.07 |
-| fs | -0.22 | 3.67 | 7.49 | 1.51 | 2.24 |
+| tt | -0.62 | 3.10 | 6.00 | 1.83 | 2.26 |
+| ss | -0.60 | 3.10 | 6.30 | 1.02 | 1.37 |
+| ff | -0.50 | 3.38 | 7.11 | 3.04 | 3.74 |
+| sf | -0.62 | 3.20 | 6.49 | 1.29 | 1.61 |
+| fs | -0.63 | 3.33 | 6.18 | 2.02 | 2.50 |
 
 ## Bounds
 
+Both bounds are taken over the sample steps. The residual after calibration is at most the largest step plus a fifth of a step for the amplifier's memory.
+
 | Bound | Value | Limit | Result |
 |---|---|---|---|
-| largest nominal step | 2.04 mV | at most 3 mV | met |
-| 15.5 smallest steps | 27.84 mV | largest untrimmed plus 3 smallest steps, 13.72 mV | met |
+| largest sample step plus a fifth | 4.49 mV | under 4 mV | not met |
+| 15.5 smallest sample steps | 15.81 mV | largest untrimmed plus 3 smallest steps, 10.17 mV | met |
