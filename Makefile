@@ -5,7 +5,7 @@ CONTROLLER := rtl/meisa_clock_gate.sv rtl/meisa_column_search.sv rtl/meisa_ctrl.
 COSIM := build/rtl/macro_cosim.vvp build/rtl/meisa_ctrl_cosim.vvp
 CORNER ?= tt
 
-.PHONY: all rtl sim test check pending trim-corners clean
+.PHONY: all rtl sim test check pending trim-corners crossings clean
 
 all: rtl
 
@@ -41,6 +41,21 @@ pending:
 # sense amplifier trim step and range at the five corners, recorded in doc/trim_corners.md
 trim-corners:
 	tclsh benches/trim_corners.tcl
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_fast_passives ff_slow_passives
+CROSSING_BENCHES := rnm leakage sense_memory offset timing
+
+crossings: rtl layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			echo "crossing $$corner $$bench"; \
+			signoff sim crossings/meisa_crossings.toml $$bench --corner $$corner --samples 0 \
+				> build/crossings/$$corner.$$bench.log 2>&1 || echo "crossing $$corner $$bench failed"; \
+			grep "^$$bench " build/crossings/$$corner.$$bench.log; \
+		done; \
+	done
 
 clean:
 	rm -rf build

@@ -130,17 +130,6 @@ proc column_slice::draw {} {
     draw::rect m1 [expr {$sx - 0.2}] [expr {$ivdd - 0.2}] [expr {$ix0 + 0.2}] [expr {$ivdd + 0.2}]
     draw::via 1 $sx $ivdd h
 
-    # trim capacitors' bottom plates up to the amplifier's vss rail, left of the bitlines
-    set bar [dict get $trim bar]
-    set vss [dict get $sa vss]
-    draw::rect m5 0.1 [lindex $bar 1] 1.1 [expr {$vss + 0.2}]
-    foreach x {0.3 0.9} {
-        draw::stack 1 5 $x $vss
-    }
-    foreach layer {m2 m3 m4} {
-        draw::rect $layer 0.1 [expr {$vss - 0.15}] 1.1 [expr {$vss + 0.15}]
-    }
-
     # supplies: vss on a Metal1 strap and vdd on a Metal2 strap at the left edge
     set rails {}
     lappend rails vdd [dict get $trim vdd]

@@ -3,15 +3,15 @@
 namespace eval precharge_write {
     # device sizes of cells/precharge_write.sp: model w l
     variable size {
-        xp_bl {sg13_lv_pmos 1.5 0.13}
-        xp_blb {sg13_lv_pmos 1.5 0.13}
-        xp_eq {sg13_lv_pmos 0.75 0.13}
+        xp_bl {sg13_lv_pmos 1 0.13}
+        xp_blb {sg13_lv_pmos 1 0.13}
+        xp_eq {sg13_lv_pmos 0.5 0.13}
         xp_din {sg13_lv_pmos 0.6 0.13}
         xn_din {sg13_lv_nmos 0.4 0.13}
-        xn_wbl {sg13_lv_nmos 3 0.13}
-        xn_dbl {sg13_lv_nmos 3 0.13}
-        xn_wblb {sg13_lv_nmos 3 0.13}
-        xn_dblb {sg13_lv_nmos 3 0.13}
+        xn_wbl {sg13_lv_nmos 2 0.13}
+        xn_dbl {sg13_lv_nmos 2 0.13}
+        xn_wblb {sg13_lv_nmos 2 0.13}
+        xn_dblb {sg13_lv_nmos 2 0.13}
     }
 
     # columns of PMOS over NMOS: name flip drain gate source
@@ -22,7 +22,7 @@ namespace eval precharge_write {
         {{xp_blb 0 blb pre_n vdd} {xn_wblb 0 blb wr_en mid_blb}}
         {{} {xn_dblb 0 mid_blb din vss}}
     }
-    variable tracks {mid_bl mid_blb din_n wr_en din bl blb pre_n}
+    variable tracks {din_n din mid_bl mid_blb wr_en bl pre_n blb}
 }
 
 proc precharge_write::draw {x0 y0} {

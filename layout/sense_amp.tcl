@@ -40,14 +40,14 @@ namespace eval sense_amp {
         xrn2 {sg13_lv_nmos 1.2 0.13 1}
         xcdn {cap_cmim 6.27 6.27}
         xcdp {cap_cmim 6.27 6.27}
-        xcon {cap_cmim 8.11 8.11}
-        xcop {cap_cmim 8.11 8.11}
+        xcon {cap_cmim 6.53 6.53}
+        xcop {cap_cmim 6.53 6.53}
     }
 
     # rows from the bottom: the A and B devices (the tail is one device in four units), drain
     # gate source of each, where the gate contacts face, and the tracks of the channel above
     variable rows {
-        tail {xtail xtail {tail sae vss} {tail sae vss} bottom {tail bl blb}}
+        tail {xtail xtail {tail sae vss} {tail sae vss} bottom {bl tail blb}}
         input {xinn xinp {dn bl tail} {dp blb tail} bottom {dp dn}}
         latch_n {xlnn xlnp {outn outp dn} {outp outn dp} top {outn outp}}
         latch_p {xlpn xlpp {outn outp vdd} {outp outn vdd} bottom {}}

@@ -22,6 +22,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Trim steps were not binary.** Single switches scaled in width carry junction and narrow-width parasitics that do not scale, so steps alternated between 3.3 and 2.0 mV and the 15 to 16 step hid a mean step of 4.3 mV at ff. Each bit now repeats one unit switch (0.15/0.5 um) with each unit cap.
 
+**Trim weights of the drawn slice were far from binary.** Each bit's switches met on one top plate node, wired to a cap_cmim stack or group on the capacitor rows. The extracted wiring put 2.0, 2.6, 4.5, 7.8 and 14 fF on the top nodes of bits 0 to 4 and about 2.3 fF on each inner plate of the series stacks, against a 0.54 fF unit, so the sum of bits 0 to 3 outweighed bit 4. A second layout gave every unit its own top node and an NMOS gate capacitor, but the Metal2 from the switches to the capacitor rows still added 1.6 to 2.1 fF to each unit. The unit is now two PMOS switches of 0.5/0.13 um in series whose shared contact is the top node, with no capacitor: 0.18 to 0.20 fF of extracted wiring on each of the 31 top nodes, against a unit of about 1.2 fF.
+
+**The kit's gate contact joined two bits' gates.** With the gate contact moved 0.3 um off the diffusion, the generator's Metal1 over the contact spans its device, so the gates of two devices abutted on one diffusion touch. Each bit of the trim row now has a diffusion of its own, 1 um from the next.
+
+**A gate capacitor measured as a junction.** The kit's MOS subcircuits take drain, gate, source and bulk in that order, and a capacitor written with its gate in the drain's place measured 0.14 fF for a 0.7/0.7 um device rather than about 6 fF. The capacitor sizing was redone before the capacitors were dropped.
+
 ## Periphery
 
 **Precharge came out inverted.** pre_n was low during the access, so no write took place. An inverter after the gate fixed it.
@@ -59,3 +65,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **The offset bench gave no value in 5 of 20 samples at sf.** In those samples the operating point at full supply failed through gmin and source stepping, and the first time step of the calibration or of a decision then stopped with 'timestep too small'. A supply ramp from 0 V avoided the operating point, but it leaves the floating plates of the switched-off trim capacitors near 0 V rather than at their leakage level, and it moved the step of a tt sample from 2.2 to 1.6 mV, so it was not kept. A `.nodeset` of stored words in the sixteen cells did not make the operating point converge. This is still open (signoff/pending).
 
 **One ss sample kept 4.06 mV after calibration.** The step there was 2.32 mV, so the calibrated code did not sit next to the zero crossing of the offset. The calibration cycle and the bench's decision differ in what precedes sae (the previous decision and the code change), and the next step is to compare the two at that sample. This is still open (signoff/pending).
+
+**The macro's operating point failed at ss with the equalized amplifier.** The run from an operating point at full supply, which replaced the supply ramp that had stopped with 'timestep too small' under xtrtol=7, did not converge at ss once the amplifier's outputs and integrating nodes were equalized. `.options rshunt=1e12` gives every node a path of 1 TOhm to ground, 1.2 pA at full supply, far below a cell's leakage, and the operating point then took 13 s.
