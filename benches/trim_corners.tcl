@@ -32,7 +32,7 @@ set gain 1.9e-3
 set read_split_mv 200
 
 # Unit switch and the charge it moves, for the switch time constant
-set unit_fF 1.2
+set unit_fF 1.9
 
 proc corner {name} {
     foreach row $::corners {
@@ -110,7 +110,7 @@ xctl ctl sa_out vdd 0 sg13g2_buf_1
 cdout dout 0 10f
 
 * unit trim switch on its own, for its resistance
-xunit unit_d 0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xunit unit_d 0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 vunit unit_d 0 {vdd - 0.01}
 .end
 }
@@ -373,7 +373,7 @@ proc report {lines started command seconds} {
     set out [open [file join $::project doc trim_corners.md] w]
     puts $out "# Sense amplifier trim at the corners
 
-The trim array hangs on the StrongARM output nodes. Bit i repeats one unit 2^i times: two PMOS switches (0.5/0.13 um) in series from outp to outn, whose shared diffusion is the unit's own node, so code k leaves (2k - 31) units of imbalance and a larger code favours blb. A unit moves about 1.2 fF of channel and junction charge from one output to the other, and no wire or capacitor on a shared node breaks the binary weights in the layout. The first stage's gain, set by 60 fF on each integrating node, and a fixed 65 fF on each output divide it into the step.
+The trim array hangs on the StrongARM output nodes. Bit i repeats one unit 2^i times: two PMOS switches (0.8/0.13 um) in series from outp to outn, whose shared diffusion is the unit's own node, so code k leaves (2k - 31) units of imbalance and a larger code favours blb. A unit moves about 1.9 fF of channel and junction charge from one output to the other, and no wire or capacitor on a shared node breaks the binary weights in the layout. The first stage's gain, set by 60 fF on each integrating node, and a fixed 65 fF on each output divide it into the step.
 
 We simulated the amplifier alone on its own supply, with 40 fF bitlines released from a PMOS precharge, a split coupled in before sae rises and sa_out loaded by a kit sg13g2_buf_2 driving 10 fF and a sg13g2_buf_1. The offset is the bitline split, sampled as sae starts to rise, at which the decision flips (positive when bl must be above blb), found by bisection to about 0.1 mV in one ngspice process a corner and sample. Each step is the offset change from one code to the next, and it must be positive.
 
@@ -390,7 +390,7 @@ These results come from `$command` (schematic, plain ngspice with the kit's corn
     puts $out "
 ## Speed, energy and switch time constant
 
-The resolve time runs from sae at half supply to sa_out, and to outn, at half supply, with the split 10 mV beyond the offset at that code, so bl wins. At code 31 all 31 units load outn. The output fall is outn from 90 to 10 % of the supply in the same run. The switch time constant is the unit switch's resistance, with its gate at 0 and both ends near vdd, times the 1.2 fF unit. The energy is the charge from the amplifier's own supply over one decision at a $::read_split_mv mV split and the precharge after it, times the supply, with the leakage over the same time taken off.
+The resolve time runs from sae at half supply to sa_out, and to outn, at half supply, with the split 10 mV beyond the offset at that code, so bl wins. At code 31 all 31 units load outn. The output fall is outn from 90 to 10 % of the supply in the same run. The switch time constant is the unit switch's resistance, with its gate at 0 and both ends near vdd, times the 1.9 fF unit. The energy is the charge from the amplifier's own supply over one decision at a $::read_split_mv mV split and the precharge after it, times the supply, with the leakage over the same time taken off.
 
 | Corner | Resolve to sa_out at 15 (ps) | at 31 (ps) | Resolve to outn at 15 (ps) | Output fall (ps) | Switch time constant (ps) | Energy a read (pJ) |
 |---|---|---|---|---|---|---|"

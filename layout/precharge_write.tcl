@@ -22,7 +22,7 @@ namespace eval precharge_write {
         {{xp_blb 0 blb pre_n vdd} {xn_wblb 0 blb wr_en mid_blb}}
         {{} {xn_dblb 0 mid_blb din vss}}
     }
-    variable tracks {din_n din mid_bl mid_blb wr_en bl pre_n blb}
+    variable tracks {din_n din wr_en mid_bl bl pre_n blb mid_blb}
 }
 
 proc precharge_write::draw {x0 y0} {

@@ -47,7 +47,7 @@ namespace eval sense_amp {
     # rows from the bottom: the A and B devices (the tail is one device in four units), drain
     # gate source of each, where the gate contacts face, and the tracks of the channel above
     variable rows {
-        tail {xtail xtail {tail sae vss} {tail sae vss} bottom {bl tail blb}}
+        tail {xtail xtail {tail sae vss} {tail sae vss} bottom {blb tail bl}}
         input {xinn xinp {dn bl tail} {dp blb tail} bottom {dp dn}}
         latch_n {xlnn xlnp {outn outp dn} {outp outn dp} top {outn outp}}
         latch_p {xlpn xlpp {outn outp vdd} {outp outn vdd} bottom {}}

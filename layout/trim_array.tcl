@@ -10,7 +10,7 @@ namespace eval trim_array {
     # device sizes of cells/trim_array.sp: model w l fingers
     variable size {
         xinv {sg13_lv_pmos 0.15 0.13 1 sg13_lv_nmos 0.15 0.13 1}
-        xsw {sg13_lv_pmos 0.5 0.13 1}
+        xsw {sg13_lv_pmos 0.8 0.13 1}
     }
     variable bits 5
     variable pitch 0.51
@@ -29,6 +29,9 @@ proc trim_array::draw {x0 y0 xend} {
         dict set track trimb$k $y
         set y [expr {$y + 0.5}]
     }
+    # one empty track between the latch outputs and the switch gates, whose lines a weak bit
+    # driver leaves soft enough for the outputs' swing to move
+    set y [expr {$y + 0.5}]
     dict set track outn $y
     lassign [dict get $size xsw] model w l
     set lower [draw::mos_cell $model $w $l 1 bottom 0.3]
@@ -38,6 +41,7 @@ proc trim_array::draw {x0 y0 xend} {
     set high_bus [expr {$row_y - ([dict get $upper y1] + [dict get $upper y2]) / 2 + [dict get $upper gy]}]
     set y [expr {$high_bus + 0.6}]
     dict set track outp $y
+    set y [expr {$y + 0.5}]
     for {set k 0} {$k < $bits} {incr k} {
         set y [expr {$y + 0.5}]
         dict set track trimd$k $y

@@ -28,6 +28,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **A gate capacitor measured as a junction.** The kit's MOS subcircuits take drain, gate, source and bulk in that order, and a capacitor written with its gate in the drain's place measured 0.14 fF for a 0.7/0.7 um device rather than about 6 fF. The capacitor sizing was redone before the capacitors were dropped.
 
+**The drawn slice had about 16 mV of offset of its own.** The first extraction gave an untrimmed offset near -16 mV at tt with nominal devices, so the calibrated code sat at 27 to 31 and trim_range failed. The release left 15 mV on the bitlines, since bl ran next to the tail track (5.1 fF against 1.6 fF on blb) and blb next to pre_n (1.6 fF against 0.3 fF). With those balanced the offset stayed near -16 mV: runs of the offset bench with chosen coupling capacitors taken out of the extracted netlist showed that bl carried about 2.4 fF more to static nets (vss, vdd, wr_en) than blb, and on a 50 fF bitline each femtofarad of imbalance moves the input pair's kickback by several millivolts. The precharge block's tracks now put mid_bl beside bl and mid_blb beside blb with pre_n between them, and the amplifier's channel reads blb, tail, bl from the bottom. The nominal untrimmed offset is now about +3 mV at tt and ss (offset bench by hand on the extracted slice).
+
+**Bit 0 weighed about 1.5 units on the extracted slice.** Its gate lines ran next to the outp and outn tracks with about 5.8 fF each, and its driver of one unit's width left them soft, so the outputs' fall moved the gates of bit 0 and changed what it loaded. The steps at ss were 1.0, 0.3 and 0.4 mV from code 8 to 9, 9 to 10 and 15 to 16. An empty track now separates the outputs from the gate lines, and the steps came out within 10 % of each other. The extracted outputs also carry about 43 fF of wiring and 13 fF between them, which halved the step against the schematic, so the unit switches went from 0.5 to 0.8 um to keep about 1 mV a step at ss.
+
 ## Periphery
 
 **Precharge came out inverted.** pre_n was low during the access, so no write took place. An inverter after the gate fixed it.
