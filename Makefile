@@ -21,7 +21,7 @@ build/rtl/meisa_ctrl_cosim.vvp: $(CONTROLLER) benches/cosim/cosim_clock.sv rtl/m
 	iverilog -g2012 -Wall -o $@ $^
 
 # the main job: the whole macro on transistors at one corner
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/meisa.toml macro --corner $(CORNER)
 
 test: rtl

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who worked concrete cases through it by hand.
 Each row below is a fault they showed, with what was done about it. A second set of cases (S1 to S3)
-came from a later reading of the plan and the specification. Status is as of the runs named in the
-README's results table; figures are from schematic runs.
+came from a later reading of the plan and the specification. Rows R12 to R31 came from a review of
+the first circuit on transistors and of the revised plan. Status is as of the runs named in each
+row and in the README's results table, which say whether a figure is schematic or extracted.
 
 .. list-table::
    :header-rows: 1
@@ -120,3 +121,147 @@ README's results table; figures are from schematic runs.
      - A calibration cycle is a read with no wordline: precharge and equalize release and the
        bitlines float when sae fires.
      - offset bench measures on released bitlines loaded by the whole column.
+
+Review of the first circuit and of the revised plan
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - R12
+     - A strike on an unselected cell, or on the selected one, while a wordline is up spoils the
+       read in progress; the old droop figure understated it.
+     - high
+     - The binding rows are the struck word kept and every later read right, for strikes between
+       the wordline's rise and sae on the selected and an unselected cell. The read in progress is
+       printed and stated as a limitation; the droop is measured at sae against the same read with
+       no strike.
+     - seu bench, rows seu_read_window (8 strikes) and seu_read_in_window (printed). See R27.
+   * - R13
+     - In-window reads each followed a read of the same bit, so a stalled amplifier passed.
+     - high
+     - Every judged read follows a read of the opposite bit.
+     - seu bench. A copy of its deck with sae held low from 112 ns gave recovered 0 and
+       window_kept 0 at ff (doc/broken_copies.md).
+   * - R14
+     - The amplifier remembered its last decision (2.8 mV at ss, seed 15), so calibration ended
+       away from the zero crossing.
+     - high
+     - Both pairs are equalized as well as precharged while sae is low (xeqo, xeqd).
+     - sense_memory row at every corner (at most 0.2 steps), on the extracted slice.
+   * - R15
+     - Active power was 0.544 mW, the eight amplifiers taking 5.1 pJ a read and write pair.
+     - high
+     - A lighter amplifier (60 fF integrating, 65 fF fixed output load) and a power bench that
+       prints each block group's energy a cycle.
+     - power bench at tt and the macro's active_mw. Missed on the extracted slice (see the README
+       and signoff/pending).
+   * - R16
+     - Read access was 3.31 ns at ss, -40 C, with sae to output 1.03 ns.
+     - medium
+     - Faster replica path and decoder, an amplifier with a lighter output node, sae timed with
+       the split well above the strike droop.
+     - timing bench at ss at both temperature ends. The 2.5 ns aim is not reached (README).
+   * - R17
+     - The trim switches' time constant was as slow as the output's fall, so the step followed the
+       slew and was not uniform.
+     - medium
+     - Unit switches of 0.8/0.13 um whose shared diffusion is the unit, about 3 ps at ss against
+       an output fall of about 450 ps; the offset bench prints the largest and smallest step over
+       the codes next to the calibrated one.
+     - doc/trim_corners.md and the offset bench's step_mv and smallest_step_mv.
+   * - R18
+     - d_cosim's default 1 ns delay moved the trim bits just before sae.
+     - medium
+     - delay=250p, a kit flip-flop's clock-to-output. The discard of the first decision on a new
+       code now rests on that.
+     - macro bench (benches/macro.sp).
+   * - R19
+     - 5 of 20 offset samples at sf gave no value.
+     - high
+     - The offset bench starts each decision from an operating point that skips the failing first
+       Newton attempt, and every sample must give a value.
+     - offset bench at sf, 20 samples.
+   * - R20
+     - CI took 628 CPU minutes.
+     - high
+     - Offset bench in one ngspice process a sample with decisions placed from their resolve
+       time, ready-edge case in the macro run, faults on short benches.
+     - CPU table in the README. The 200-minute budget is not met (signoff/pending, ci_time).
+   * - R21
+     - slice_area and controller_area were not on the pending list.
+     - low
+     - slice_area is printed from the drawn slice; controller_area stays listed until the flow
+       exists.
+     - signoff/pending.
+   * - R22
+     - seu_inner was misreported, and a cell left at the saddle passed the seu judgement.
+     - high
+     - No write between a strike and its read-back; every struck cell is judged by q - qn and
+       vr - vl, each beyond 0.8 vdd with the sign of its bit.
+     - seu bench. Copies with one cell at the saddle (q = qn = 0.04 V, vl = vr = vdd) at sf gave
+       recovered 2 (word 11) and window_kept 0 (word 9) (doc/broken_copies.md).
+   * - R23
+     - Window strikes at fixed times landed before the wordline or after sae at most corners.
+     - high
+     - Each strike is placed from the wordline edge measured in the same run and counted only
+       between the wordline's rise and sae; the bench prints where each landed.
+     - seu bench at every corner. At ff they landed 61 to 66 ps after the wordline and 280 ps
+       before sae, at sf 80 to 117 ps after and 302 to 317 ps before (schematic runs).
+   * - R24
+     - Tests of the measurement code could not fail.
+     - medium
+     - Expected reads typed in from the sequence, a late-read case, both orders for each worst
+       pick, a known-waveform case for each deck's control block.
+     - ``tclsh tests/all.tcl``: tests/test_macro_check.tcl, test_seu.tcl, test_timing.tcl,
+       test_power.tcl, test_offset.tcl, test_sense_memory.tcl, test_rnm.tcl.
+   * - R25
+     - A read that never happened passed when the previous read had the same data.
+     - medium
+     - The inverse reads run 1, 0, 3, 2 and so on, so every judged read changes dout.
+     - macro bench. A copy with sae held low in one read gave 248 good bits
+       (doc/broken_copies.md).
+   * - R26
+     - Write time was measured for a 1 over a 0 only.
+     - low
+     - Both directions; the worst is printed.
+     - timing bench.
+   * - R27
+     - The read in progress through a strike cannot be bounded by a 0.2 V droop.
+     - high
+     - Stated as a limitation with the measured droop; the binding rows are the kept word and the
+       later reads.
+     - seu bench prints droop_mv and aside_droop_mv. At sf the droop was 615 mV on the selected
+       cell and 412 mV on an unselected one, and 4 of 8 in-window reads were counted right
+       (schematic run).
+   * - R28
+     - The kickback bound could not be sized to.
+     - high
+     - No kickback bound. Calibration fires on released, floating bitlines as a read does, so the
+       trim absorbs the kickback's mismatch, and the layout's bitline tracks are balanced so that
+       the drawn slice adds little offset of its own (doc/failures.md).
+     - offset bench at calibration timing on the extracted slice.
+   * - R29
+     - An amplifier of 0.2 pJ could not keep the step at 3 mV.
+     - high
+     - Amplifier budget 0.45 pJ a read.
+     - doc/trim_corners.md prints the energy a read at each corner (schematic).
+   * - R30
+     - The step bounds were stated for nominal devices.
+     - medium
+     - Both bounds hold over the sample steps.
+     - offset bench's step_mv and smallest_step_mv over 20 samples a corner; doc/trim_corners.md.
+   * - R31
+     - 200 CPU minutes could not hold with the controller in every offset sample.
+     - high
+     - Single decisions along the controller's path in one ngspice process a sample, valid since
+       sense_memory shows no memory; the controller is calibrated on transistors in the macro at
+       every corner.
+     - offset bench; CPU table in the README.
+
