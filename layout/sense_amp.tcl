@@ -72,7 +72,7 @@ namespace eval sense_amp {
         {{xbop3 0 resetn outpb vdd} {xbop4 0 resetn outpb vss}}
         {{xbop1 0 outpb outp vdd} {xbop2 0 outpb outp vss}}
     }
-    variable logic_tracks {sn rn outn outnb setn hold sa_out resetn outpb outp}
+    variable logic_tracks {outn outnb setn sn rn hold sa_out resetn outpb outp}
 }
 
 # Metal2 line from a tall contact towards y, with a via every 0.5 um along the contact

@@ -32,6 +32,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Bit 0 weighed about 1.5 units on the extracted slice.** Its gate lines ran next to the outp and outn tracks with about 5.8 fF each, and its driver of one unit's width left them soft, so the outputs' fall moved the gates of bit 0 and changed what it loaded. The steps at ss were 1.0, 0.3 and 0.4 mV from code 8 to 9, 9 to 10 and 15 to 16. An empty track now separates the outputs from the gate lines, and the steps came out within 10 % of each other. The extracted outputs also carry about 43 fF of wiring and 13 fF between them, which halved the step against the schematic, so the unit switches went from 0.5 to 0.8 um to keep about 1 mV a step at ss.
 
+**The drawn amplifier remembered its last decision again.** On the extracted slice at ss, nominal devices, the threshold after a decision for bl lay 0.31 mV above the one after a decision for blb, 0.27 steps against the 0.2 allowed, and a copy with both equalizers removed gave the same figure. The outn track ran beside the SR latch's inner node rn with 2.2 fF, and rn rests high or low by the last decision. The output latch's tracks now put outn beside outnb and outp beside outpb at either end, and the memory fell to 0.011 steps (sense_memory bench by hand on the extracted slice).
+
 ## Periphery
 
 **Precharge came out inverted.** pre_n was low during the access, so no write took place. An inverter after the gate fixed it.
