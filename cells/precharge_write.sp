@@ -14,8 +14,8 @@ xn_din din_n din vss vss sg13_lv_nmos w=0.4u l=0.13u
 * Two NMOS in series on each side, wr_en on top. din is settled a full
 * register delay before wr_en, so the lower device is already on and the
 * wr_en edge reaches the bitline with no gate in between.
-xn_wbl bl wr_en mid_bl vss sg13_lv_nmos w=2u l=0.13u $ written within 0.5 ns at ss, and light on wr_en and the data register
-xn_dbl mid_bl din_n vss vss sg13_lv_nmos w=2u l=0.13u $ matches the wr_en device
-xn_wblb blb wr_en mid_blb vss sg13_lv_nmos w=2u l=0.13u $ same as bl side
-xn_dblb mid_blb din vss vss sg13_lv_nmos w=2u l=0.13u $ same as bl side
+xn_wbl bl wr_en mid_bl vss sg13_lv_nmos w=3u l=0.13u $ at 2 um a write at ff on the extracted slice lost to bl sagging through the cell first
+xn_dbl mid_bl din_n vss vss sg13_lv_nmos w=3u l=0.13u $ matches the wr_en device
+xn_wblb blb wr_en mid_blb vss sg13_lv_nmos w=3u l=0.13u $ same as bl side
+xn_dblb mid_blb din vss vss sg13_lv_nmos w=3u l=0.13u $ same as bl side
 .ends precharge_write

@@ -76,10 +76,11 @@ row and in the README's results table, which say whether a figure is schematic o
      - A 1.14 um cap_cmim square is under the MIM.f area, and 31 units load each latch output
        with about 50 fF.
      - low
-     - 1.145 um units, a 0.35 ns resolve budget and a latch sized for the load.
-     - DRC of the drawn slice (not drawn yet). The timing bench printed sae_to_out_ns of 0.50 ns
-       at tt and 1.03 ns at ss, -40 C, over the 0.35 ns budget, while read_access still held at
-       3.31 ns (CI run, schematic).
+     - The trim no longer uses cap_cmim units: a unit is two 0.8/0.13 um switches in series,
+       about 1.9 fF, drawn without wiring of its own. The amplifier's fixed capacitors are cap_cmim
+       well above MIM.f.
+     - DRC of the drawn column slice (signoff/column_slice.toml), passed. The resolve time is
+       printed in doc/trim_corners.md (schematic).
    * - R10
      - The read bitline discharges fully because the wordline stays up for the whole high phase,
        which the power estimate left out.
@@ -97,24 +98,20 @@ row and in the README's results table, which say whether a figure is schematic o
      - A 50 fC strike on qn of a selected cell while its wordline is up was thought to flip the
        cell for good.
      - high
-     - None needed. Cell-level runs at five corners kept the state for strikes 1.3 to 5.0 ns into
-       the wordline pulse, and in the seu bench the struck cell also returned its word to the
-       read in progress.
-     - seu bench, rows seu_read_window (the next read and the stored word, after each of three
-       strikes at 1.3, 2.5 and 3.5 ns into the pulse) and seu_read_in_window (the read in
-       progress). Both gave 3 of 3 at all five corners in the CI run of the commit that added
-       them (schematic).
+     - None needed: the struck cell keeps its word. The read in progress is not guaranteed (R12,
+       R27).
+     - seu bench, row seu_read_window: eight strikes between the wordline's rise and sae, on q
+       and qn of the selected and of an unselected cell, for both stored values, each struck word
+       kept and every later read right, at every corner.
    * - S2
      - A write sampled on the edge that raises ready would start after calibration with precharge
        only just released.
      - medium
      - The ce register captures ce AND ready, and ready is low through reset, so an access sampled
        before ready never starts.
-     - ready_edge bench, rows ready_edge_ignored and ready_edge_wordline: a warm reset, then writes
-       sampled while ready is low and on the edge that raises it, then a read. At tt the word was
-       kept and wordline 0 stayed at 0.26 mV (signoff sim ready_edge --corner tt, schematic). A
-       copy of that deck with the gate's ready input tied high lifted wordline 0 to 1.24 V and
-       overwrote the word.
+     - macro bench, row ready_edge_wordline: writes to word 3 are asked for on every edge until
+       ready is seen, and the highest wordline 3 from reset to the first access is printed at every
+       corner. The separate ready_edge bench was folded into the macro run to save CPU.
    * - S3
      - Calibration on held bitlines never sees the amplifier's kickback onto floating bitlines.
      - medium
@@ -154,7 +151,10 @@ Review of the first circuit and of the revised plan
        away from the zero crossing.
      - high
      - Both pairs are equalized as well as precharged while sae is low (xeqo, xeqd).
-     - sense_memory row at every corner (at most 0.2 steps), on the extracted slice.
+     - sense_memory row at every corner (at most 0.2 steps), on the extracted slice. A hand run
+       at ss, nominal devices, gave 0.011 steps, and 0.035 with the equalizers removed, so the
+       1 um precharge of dn and dp does most of the work. A copy with the equalizers removed and
+       that precharge cut to 0.15 um gave 0.299 steps (doc/broken_copies.md).
    * - R15
      - Active power was 0.544 mW, the eight amplifiers taking 5.1 pJ a read and write pair.
      - high

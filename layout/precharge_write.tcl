@@ -8,10 +8,10 @@ namespace eval precharge_write {
         xp_eq {sg13_lv_pmos 0.5 0.13}
         xp_din {sg13_lv_pmos 0.6 0.13}
         xn_din {sg13_lv_nmos 0.4 0.13}
-        xn_wbl {sg13_lv_nmos 2 0.13}
-        xn_dbl {sg13_lv_nmos 2 0.13}
-        xn_wblb {sg13_lv_nmos 2 0.13}
-        xn_dblb {sg13_lv_nmos 2 0.13}
+        xn_wbl {sg13_lv_nmos 3 0.13}
+        xn_dbl {sg13_lv_nmos 3 0.13}
+        xn_wblb {sg13_lv_nmos 3 0.13}
+        xn_dblb {sg13_lv_nmos 3 0.13}
     }
 
     # columns of PMOS over NMOS: name flip drain gate source

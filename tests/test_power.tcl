@@ -1,41 +1,16 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
-source [file join $::project benches lib sim.tcl]
-
-# Measurement block of the power bench, from .control to .endc
-proc power_control {} {
-    set text [sim::read_file [file join $::project benches power.sp]]
-    if {![regexp -lineanchor -- {^\.control\n.*?^\.endc$} $text block]} {
-        error "no .control block in the power bench"
-    }
-    return $block
-}
+source [file join $::project tests deck_case.tcl]
 
 set power_nominal {sense_ma 0.5 out0_read2 0 q0_write2 1.2}
 
 # Run the bench's measurements on the known waveforms, return the log text
 proc power_measure {changes {case power_waves.sp}} {
-    set dir [makeDirectory power_meas]
-    set deck [file join $dir case.sp]
-    set out [open $deck w]
-    puts $out "* power bench measurement case"
-    dict for {name value} [dict merge $::power_nominal $changes] {
-        puts $out ".param $name=$value"
-    }
-    puts $out ".include [file join $::project tests cases $case]"
-    puts $out [power_control]
-    puts $out ".end"
-    close $out
-    catch {exec ngspice -b $deck 2>@1} log
-    return $log
+    return [deck_case::measure power.sp $::power_nominal $changes $case]
 }
 
 proc power_figures {log names} {
-    set figures {}
-    foreach name $names {
-        lappend figures [format %.2f [sim::value $log $name]]
-    }
-    return $figures
+    return [deck_case::figures $log $names %.2f]
 }
 
 test power-groups "each group's energy a cycle is its own supply's charge over edges 3 to 6" -body {

@@ -1,15 +1,6 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
-source [file join $::project benches lib sim.tcl]
-
-# Measurement block of the strike bench, from .control to .endc
-proc seu_control {} {
-    set text [sim::read_file [file join $::project benches seu.sp]]
-    if {![regexp -lineanchor -- {^\.control\n.*?^\.endc$} $text block]} {
-        error "no .control block in the strike bench"
-    }
-    return $block
-}
+source [file join $::project tests deck_case.tcl]
 
 # Every struck cell kept, every read right, 0.5 V of split at sae
 set seu_nominal {
@@ -19,28 +10,11 @@ set seu_nominal {
 
 # Run the bench's measurements on the known waveforms, return the log text
 proc seu_measure {changes {case seu_waves.sp}} {
-    set dir [makeDirectory seu_meas]
-    set waves [file join $::project tests cases $case]
-    set deck [file join $dir case.sp]
-    set out [open $deck w]
-    puts $out "* strike bench measurement case"
-    dict for {name value} [dict merge $::seu_nominal $changes] {
-        puts $out ".param $name=$value"
-    }
-    puts $out ".include $waves"
-    puts $out [seu_control]
-    puts $out ".end"
-    close $out
-    catch {exec ngspice -b $deck 2>@1} log
-    return $log
+    return [deck_case::measure seu.sp $::seu_nominal $changes $case]
 }
 
 proc seu_figures {log} {
-    set figures {}
-    foreach name {recovered inner_recovered window_kept window_reads_ok} {
-        lappend figures [format %.0f [sim::value $log $name]]
-    }
-    return $figures
+    return [deck_case::figures $log {recovered inner_recovered window_kept window_reads_ok} %.0f]
 }
 
 test seu-nominal "every strike counts when every cell is kept and every read is right" -body {

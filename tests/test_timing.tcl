@@ -1,15 +1,6 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
-source [file join $::project benches lib sim.tcl]
-
-# Measurement block of the timing bench, from .control to .endc
-proc timing_control {} {
-    set text [sim::read_file [file join $::project benches timing.sp]]
-    if {![regexp -lineanchor -- {^\.control\n.*?^\.endc$} $text block]} {
-        error "no .control block in the timing bench"
-    }
-    return $block
-}
+source [file join $::project tests deck_case.tcl]
 
 # Write of 1 over 0: wl3 at 16.0 ns, vr last at 16.6 ns. Write of 0 over 1: wl2 at 26.0 ns, q last
 # at 26.4 ns. Read of edge 4: wordline 1.3 ns after the clock, sae 1.8 ns, dout 2.6 ns, bl at
@@ -24,27 +15,11 @@ set timing_nominal {
 
 # Run the bench's measurements on the known waveforms, return the log text
 proc timing_measure {changes {case timing_waves.sp}} {
-    set dir [makeDirectory timing_meas]
-    set deck [file join $dir case.sp]
-    set out [open $deck w]
-    puts $out "* timing bench measurement case"
-    dict for {name value} [dict merge $::timing_nominal $changes] {
-        puts $out ".param $name=$value"
-    }
-    puts $out ".include [file join $::project tests cases $case]"
-    puts $out [timing_control]
-    puts $out ".end"
-    close $out
-    catch {exec ngspice -b $deck 2>@1} log
-    return $log
+    return [deck_case::measure timing.sp $::timing_nominal $changes $case]
 }
 
 proc timing_figures {log names} {
-    set figures {}
-    foreach name $names {
-        lappend figures [format %.3f [sim::value $log $name]]
-    }
-    return $figures
+    return [deck_case::figures $log $names %.3f]
 }
 
 test timing-write "write time is the later of both directions, to the last of four nodes" -body {

@@ -7,9 +7,11 @@ microcontroller, from 1.08 to 1.32 V and -40 to 125 C at 100 MHz.
 Each bit is a WARH 12T latch (the WARH 12T cell paper, section 2.1). Its second, cross-coupled PMOS
 pair holds the inner nodes vl and vr while q or qn is struck, so the struck node is pulled back. Each
 of the eight columns has its own precharge and equalize, NMOS write driver and StrongARM sense
-amplifier. The amplifier's offset is trimmed by a 5-bit binary-weighted cap_cmim array on its latch
-outputs, and the code is found at power-up by a SystemVerilog controller that fires every amplifier
-on equal precharged bitlines and keeps each bit by a majority of five decisions.
+amplifier. The amplifier's offset is trimmed by a 5-bit binary-weighted array of switch units on its
+latch outputs, and the code is found at power-up by a SystemVerilog controller that fires every
+amplifier on equal precharged bitlines and keeps each bit by a majority of five decisions. The
+bitcell and the column slice are drawn in Magic (layout/), and the rows are judged on their
+extracted netlists.
 
 ```
  addr[3:0] din[7:0] we ce        clk  rst_n
@@ -125,30 +127,37 @@ Before the first full macro run at ss, a run of its first 20 ns there took 44 s 
 
 ## Running it
 
-The project needs ngspice with the OSDI PSP models of the PDK, Icarus Verilog, Tcl 8.6 and the
-IHP SG13G2 PDK under `$PDK_ROOT`, all present on the project's machines. It also needs `signoff`,
-the project's sign-off command, which runs every bench at every corner and holds each figure to the
-specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice with the OSDI PSP models of the PDK, Icarus Verilog, Tcl 8.6, Magic,
+netgen and KLayout, and the IHP SG13G2 PDK under `$PDK_ROOT`, all present on the project's
+machines. It also needs `signoff`, the project's sign-off command, which runs every bench at every
+corner on the extracted core and holds each figure to the specification. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`.
 
 ```
 make sim      # the main job: the whole macro on transistors at typical
-make check    # the tests: own tests, then signoff run on every configuration
+make check    # the tests: own tests, the layout, then signoff run on every configuration
 ```
 
-`make sim CORNER=ss` runs the macro at another corner. `make trim-corners` repeats the sense
-amplifier's trim characterisation and rewrites `doc/trim_corners.md`.
+`make sim CORNER=ss` runs the macro at another corner. `make layout` draws the bitcell and the
+column slice into build/layout, and `make layout-png` redraws the two plots in doc/ from them with
+KLayout (Magic's own plot command did not render cells read back from GDS). `make trim-corners`
+repeats the sense amplifier's trim characterisation and rewrites `doc/trim_corners.md`, and
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges
+into build/crossings (doc/crossings.md).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the column and core levels |
+| layout/ | Magic Tcl that draws the bitcell and the column slice with the kit's device generators |
 | rtl/ | the calibration controller and its d_cosim shell |
 | benches/ | ngspice decks and Tcl command benches; benches/lib holds shared parts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the project's own measurement code (`tclsh tests/all.tcl`) |
-| doc/ | design review, design failures and the trim characterisation |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing runs, outside CI |
+| tests/ | tests of the project's own measurement code (`tclsh tests/all.tcl`), test cases and planted faults |
+| doc/ | design review, design failures, rows shown to fail, trim characterisation, crossings and layout plots |
 
 ## Known limitations
 

@@ -12,3 +12,9 @@ planted faults of `signoff/warh12t.toml` and `signoff/column_slice.toml` are pat
 | slice_read_write (slice_rw.reads_ok) | The slice bench with din tied to 0. | `signoff run signoff/column_slice.toml` on the copy | 2 reads against at least 4. |
 | lvs of warh12t (planted fault) | `tests/faults/open_bitline_via.patch`: the access devices lose the Via1 that lands them on the bitlines. | the faults check of `signoff/warh12t.toml` | LVS fails. |
 | slice_read_write (planted fault) | `tests/faults/write_data_polarity.patch`: the bitline side of the write driver takes din for its data device in the schematic and in the layout. | `signoff run signoff/column_slice.toml --only lvs,spec` on a patched copy | LVS matches, and the row gives 2 reads at all five corners. |
+| seu (seu.recovered), seu_read_window (seu.window_kept) | The seu deck at ff (schematic slice), with the eight amplifiers taking sae through a kit-transistor AND gate whose enable a kit buffer drops at 112 ns, after the separating read of edge 10. | ngspice by hand, 321 s CPU | recovered 0 (at least 4) and window_kept 0 (at least 8): every read-back leaves dout where edge 10 put it. |
+| seu (seu.recovered) | The seu deck at sf (schematic slice), with word 11, a hold-struck cell, started at its saddle (q = qn = 0.04 V, vl = vr = vdd) and no strike. | ngspice by hand, 313 s CPU | recovered 2 (at least 4). |
+| seu_read_window (seu.window_kept) | The same deck with word 9, a window-struck cell, started at its saddle. | ngspice by hand, 309 s CPU | window_kept 0 (at least 8); recovered stays 4. |
+| offset_trimmed, trim_range (offset.trimmed_mv, offset.code_margin) | The offset bench's sample 2 at tt (schematic slice) with xinn widened from 40 to 60 um, an input pair skewed beyond the trim's reach. | the bench by hand, with signoff's header and netlist | trimmed_mv 13.99 (at most 4) and code_margin 0 (at least 1). |
+| sense_memory (sense_memory.memory_steps) | The extracted slice at ss with both equalizers removed and the precharge devices of dn and dp cut from 1 to 0.15 um. | sense_memory.tcl by hand with signoff's header for ss, nominal devices, 85 s CPU | 0.299 steps (at most 0.2). With the equalizers removed alone the figure was 0.035, so the 1 um precharge of dn and dp clears most of the last decision by itself. |
+

@@ -36,6 +36,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Periphery
 
+**A write at ff failed on the extracted slice.** With 2 um write devices the timing bench at ff wrote nothing: blb fell to 0.1 V, but the floating bl sagged from 1.32 to 0.15 V through the cell's q node before qn turned, and the cell went back to its old value. The same 2 um driver gave 1.10 ns of write time at ss, 125 C. At 3 um the write at ff completes and the write time at ss, 125 C is 0.91 ns (hand runs of the CI's timing decks with the new slice extracted).
+
 **Precharge came out inverted.** pre_n was low during the access, so no write took place. An inverter after the gate fixed it.
 
 **Decoder too slow at ss.** It took 0.45 ns at tt and about 0.65 ns at ss. Every stage is skewed toward the edge that selects a row, and the true and complement address buffers are split, which gives 0.53 ns at ss against 0.55 ns.
