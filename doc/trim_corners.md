@@ -4,7 +4,7 @@ The trim array hangs on the StrongARM output nodes. Bit i repeats one unit 2^i t
 
 We simulated the amplifier alone on its own supply, with 40 fF bitlines released from a PMOS precharge, a split coupled in before sae rises and sa_out loaded by a kit sg13g2_buf_2 driving 10 fF and a sg13g2_buf_1. The offset is the bitline split, sampled as sae starts to rise, at which the decision flips (positive when bl must be above blb), found by bisection to about 0.1 mV in one ngspice process a corner and sample. Each step is the offset change from one code to the next, and it must be positive.
 
-These results come from `tclsh benches/trim_corners.tcl 20 2` (schematic, plain ngspice with the kit's corner libraries), started 2026-12-23 23:27 UTC and taking 57 min of wall time on 2 ngspice processes.
+These results come from `tclsh benches/trim_corners.tcl 20 2` (schematic, plain ngspice with the kit's corner libraries), started 2026-12-23 23:27 UTC and taking 57 min of wall time on 2 ngspice processes. The amplifier here carries no wiring. On the drawn slice about 43 fF of extracted wiring loads each output and 13 fF joins the two, and the offset bench on the extracted slice finds steps of roughly 0.6 of these, so the step bound below is judged there (offset rows at five corners), not here.
 
 ## Nominal devices
 
