@@ -52,6 +52,7 @@ crossings: rtl layout
 		for bench in $(CROSSING_BENCHES); do \
 			echo "crossing $$corner $$bench"; \
 			signoff sim crossings/meisa_crossings.toml $$bench --corner $$corner --samples 0 \
+				--out build/crossings/$$corner.$$bench \
 				> build/crossings/$$corner.$$bench.log 2>&1 || echo "crossing $$corner $$bench failed"; \
 			grep "^$$bench " build/crossings/$$corner.$$bench.log; \
 		done; \

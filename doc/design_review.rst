@@ -22,9 +22,9 @@ row and in the README's results table, which say whether a figure is schematic o
      - high
      - The step, not the unit, is held to 3 mV where it is largest.
      - offset bench prints step_mv beside trimmed_mv at five corners and 20 samples; trim
-       characterisation in doc/trim_corners.md. In the CI run the largest step was 2.52 mV (ff),
-       but one ss sample kept 4.06 mV after calibration with a step of 2.32 mV, so its search did
-       not end next to the zero crossing (signoff/pending).
+       characterisation in doc/trim_corners.md. In the CI run of 2026-12-24 (extracted slice) the
+       largest step was 3.39 mV (ff) and the worst trimmed offset 3.32 mV (ss sample 9), met. The
+       3 mV step bound holds at four corners and not at ff; the 4 mV residual holds at all five.
    * - R2
      - The step follows the first stage's gain and moves 2 to 4 times over the corners, and a
        2 um by 0.13 um input pair has about 11 mV of offset sigma, which the range cannot cover.
@@ -38,9 +38,9 @@ row and in the README's results table, which say whether a figure is schematic o
        not allow.
      - high
      - Budget 25 minutes a corner, time a short run at ss first, aim planted faults at one-run rows.
-     - Run times in the README. A macro run takes 34 minutes a corner and the last whole CI run
-       took 80 minutes on 8 cores, so the 25-minute budget and the 45-minute hold are both
-       missed. The offset bench's 100 samples take about 450 of CI's 628 CPU minutes.
+     - Run times in the README. In the CI run of 2026-12-24 a macro run took 27 to 29 CPU
+       minutes a corner on the extracted slices, over the 25-minute budget, and CI took 40.8
+       minutes on 8 cores (281 CPU minutes): the 45-minute hold is met, the 30-minute aim is not.
    * - R4
      - About 110 ungated controller flip-flops add about 0.39 mW, which the transistor figure does
        not count.
@@ -58,14 +58,15 @@ row and in the README's results table, which say whether a figure is schematic o
        that read.
      - medium
      - No sizing cures it. Listed in the datasheet as a known limitation for the later scrub read.
-     - seu bench prints droop_mv and droop_read_ok for a strike on an unselected cell during a
-       read. In the CI run the droop was 81 to 191 mV, and the read in progress was wrong at ss
-       and sf (schematic). The next read was right at every corner.
+     - seu bench prints droop_mv and aside_droop_mv at sae, against the same read with no strike.
+       In the CI run of 2026-12-24 the droop was 279 to 380 mV on the read cell and 66 to 229 mV
+       on an unselected one, and every later read was right at every corner (see R12, R27).
    * - R7
      - sa_out taken ahead of the SR latch reads the precharge level on every edge.
      - low
      - sa_out is the SR latch output, which also drives dout.
-     - macro bench prints each column's calibrated code.
+     - macro bench prints each column's calibrated code: 12 to 15 over the corners in the CI run
+       of 2026-12-24, none at 0 or 31; the offset bench's 100 calibrated codes ran from 7 to 17.
    * - R8
      - The untrimmed offset measured at the reset code carries one unit of trim in the same
        direction for every sample.
@@ -86,14 +87,14 @@ row and in the README's results table, which say whether a figure is schematic o
        which the power estimate left out.
      - low
      - Counted in the power budget.
-     - macro bench active_mw at tt.
+     - macro bench active_mw at tt: 0.545 mW in the CI run of 2026-12-24 (signoff/pending).
    * - R11
      - The sae chain was to be sized at ss, but the split was thought to build slowest at fs.
      - low
      - In this PDK fs has the fast NMOS (mos_fs), so the split builds slowest at ss, -40 C. The
        chain was checked at every corner.
-     - macro bench prints split_mv at five corners; the smallest was 610 mV at sf, and 638 mV
-       at ss (CI run, schematic). The timing bench prints split_at_sae_mv.
+     - macro bench prints split_mv at five corners; the smallest was 322 mV at sf and 330 mV at
+       ss (CI run of 2026-12-24, extracted slices). The timing bench prints split_at_sae_mv.
    * - S1
      - A 50 fC strike on qn of a selected cell while its wordline is up was thought to flip the
        cell for good.
@@ -160,14 +161,17 @@ Review of the first circuit and of the revised plan
      - high
      - A lighter amplifier (60 fF integrating, 65 fF fixed output load) and a power bench that
        prints each block group's energy a cycle.
-     - power bench at tt and the macro's active_mw. Missed on the extracted slice (see the README
-       and signoff/pending).
+     - power bench at tt (4.44 pJ a cycle, amplifiers 1.65) and the macro's active_mw: 0.545 mW in
+       the CI run of 2026-12-24, missed (signoff/pending). The amplifier takes 0.57 pJ a read at tt
+       (doc/trim_corners.md, schematic), over its 0.45 pJ budget.
    * - R16
      - Read access was 3.31 ns at ss, -40 C, with sae to output 1.03 ns.
      - medium
      - Faster replica path and decoder, an amplifier with a lighter output node, sae timed with
        the split well above the strike droop.
-     - timing bench at ss at both temperature ends. The 2.5 ns aim is not reached (README).
+     - timing bench at ss at both temperature ends: 2.80 ns at -40 C and 2.82 ns at 125 C in the
+       CI run of 2026-12-24, with sae to output 1.00 and 0.92 ns. The 2.5 ns aim and the 0.35 ns
+       resolve budget are not reached; read_access holds.
    * - R17
      - The trim switches' time constant was as slow as the output's fall, so the step followed the
        slew and was not uniform.
@@ -187,13 +191,14 @@ Review of the first circuit and of the revised plan
      - high
      - The offset bench starts each decision from an operating point that skips the failing first
        Newton attempt, and every sample must give a value.
-     - offset bench at sf, 20 samples.
+     - offset bench at sf: 20 of 20 samples with a value in the CI run of 2026-12-24.
    * - R20
      - CI took 628 CPU minutes.
      - high
      - Offset bench in one ngspice process a sample with decisions placed from their resolve
        time, ready-edge case in the macro run, faults on short benches.
-     - CPU table in the README. The 200-minute budget is not met (signoff/pending, ci_time).
+     - CPU table in the README: 281 CPU minutes in the CI run of 2026-12-24, against 200
+       (signoff/pending, ci_time); the offset bench went from about 450 to 75 CPU minutes.
    * - R21
      - slice_area and controller_area were not on the pending list.
      - low
@@ -237,9 +242,9 @@ Review of the first circuit and of the revised plan
      - high
      - Stated as a limitation with the measured droop; the binding rows are the kept word and the
        later reads.
-     - seu bench prints droop_mv and aside_droop_mv. At sf the droop was 615 mV on the selected
-       cell and 412 mV on an unselected one, and 4 of 8 in-window reads were counted right
-       (schematic run).
+     - seu bench prints droop_mv and aside_droop_mv. In the CI run of 2026-12-24 the worst was
+       380 and 229 mV at ss, where 4 of 8 reads in progress were counted right (6 at sf, 8
+       elsewhere).
    * - R28
      - The kickback bound could not be sized to.
      - high
@@ -251,12 +256,15 @@ Review of the first circuit and of the revised plan
      - An amplifier of 0.2 pJ could not keep the step at 3 mV.
      - high
      - Amplifier budget 0.45 pJ a read.
-     - doc/trim_corners.md prints the energy a read at each corner (schematic).
+     - doc/trim_corners.md prints the energy a read at each corner (schematic): 0.57 pJ at tt,
+       0.45 to 0.47 pJ at ss, sf and fs, 0.69 pJ at ff. Missed at tt and ff.
    * - R30
      - The step bounds were stated for nominal devices.
      - medium
      - Both bounds hold over the sample steps.
-     - offset bench's step_mv and smallest_step_mv over 20 samples a corner; doc/trim_corners.md.
+     - offset bench's step_mv and smallest_step_mv over 20 samples a corner: in the CI run of
+       2026-12-24 the steps next to the calibrated code ran from 0.88 mV (ss) to 3.39 mV (ff), and
+       the trimmed offset held at 3.32 mV or less.
    * - R31
      - 200 CPU minutes could not hold with the controller in every offset sample.
      - high

@@ -62,68 +62,95 @@ controller keeps it and raises ready anyway. Once ready rises the controller gat
 
 ## Results
 
-Every figure below is from schematic netlists with estimated wire loads, because no block is drawn
-yet. They come from the whole `signoff run signoff/meisa.toml` that CI ran on 2026-12-23, whose
-table it leaves in build/signoff/meisa/spec/table.md. Figures at tt that the sign-off does not ask
-for there come from `signoff sim signoff/meisa.toml BENCH --corner tt` runs of the same day.
+The figures below come from the CI run of commit 29f27b6 on a clean clone, on 2026-12-24
+(`.ci/run`, whose `signoff run signoff/meisa.toml` leaves its table in
+build/signoff/meisa/spec/table.md), unless a row names another run. The bitcell and the column
+slice are simulated from their extracted layouts (wiring capacitance, no resistance); the decoder,
+wordline drivers and timing generator are schematic with estimated wire loads. signoff marks a row
+"on the schematic" whenever a schematic block takes part, so the macro, seu and timing rows carry
+that mark although their slices and cells are extracted. The offset, sense_memory and rnm rows
+run on extracted blocks alone.
 
 | Row | Limit | tt | Worst of the five corners | Status |
 |---|---|---|---|---|
 | function, checkerboard and inverse (bits) | at least 256 | 256 | 256 at every corner | met |
 | calibration done before the first access | 1 | 1 | 1 at every corner | met |
 | seu, strikes on q and qn recovered | at least 4 | 4 | 4 at every corner | met |
-| seu_inner, strikes on vl and vr recovered (stretch) | at least 4 | 2 | 2 (3 at ff) | missed |
-| offset_trimmed (mV, 20 samples a corner) | at most 4 | 2.27 | 4.06 at ss (sample 15) | missed at ss, and 5 samples at sf gave no value |
-| offset_untrimmed (mV, stretch) | printed | 12.2 | 12.7 at sf | printed |
-| trim_range, codes left at the nearer end | at least 1 | 11 | 8 at ss | met where measured |
-| read_access (ns), ss at -40 and 125 C | at most 4 | 2.06 | 3.31 at ss, -40 C | met |
-| write_time (ns), ss at -40 and 125 C | at most 1.0 | 0.30 | 0.51 at ss, 125 C | met |
-| read_time (ns, stretch) | reported | 0.046 | 0.082 at ss, 125 C | reported |
-| read_noise_margin (mV, 20 samples a corner) | at least 100 | 343 | 221 at fs (sample 19) | met |
-| active_power (mW), tt only | at most 0.5 | 0.544 | | missed |
-| hold_leakage (nA a bit, stretch), ff only | at most 5 | 0.18 | 47.8 at ff | missed |
+| seu_inner, strikes on vl and vr recovered (stretch) | at least 4 | 0 | 0 (3 at ff) | missed |
+| offset_trimmed (mV, 20 samples a corner) | at most 4 | 2.44 | 3.32 at ss (sample 9) | met |
+| offset_untrimmed (mV, stretch) | printed | -4.19 to 7.26 | -5.58 to 7.47 (ff, fs) | printed |
+| trim_range, codes left at the nearer end | at least 1 | 11 | 7 at ss | met |
+| read_access (ns), ss at -40 and 125 C | at most 4 | | 2.82 at ss, 125 C | met |
+| write_time (ns), ss at -40 and 125 C | at most 1.0 | | 0.91 at ss, 125 C | met |
+| read_time (ns, stretch) | reported | | 0.145 at ss, 125 C | reported |
+| read_noise_margin (mV, 20 samples a corner) | at least 100 | 353 | 227 at ff (sample 19) | met |
+| active_power (mW), tt only | at most 0.5 | 0.545 | | missed |
+| hold_leakage (nA a bit, stretch), ff only | at most 5 | | 47.7 at ff | missed |
+| slice_area (um2, stretch) | printed | 2992 | | printed |
 
 The project's own rows hold the cases of the design review (doc/design_review.rst).
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| seu_read_window, strikes on qn of the selected cell with its wordline up, word kept | at least 3 | 3 at every corner | met |
-| seu_read_in_window, the read in progress returns the word | at least 3 | 3 at every corner | met |
-| wordline_back_to_back (V), ss at -40 and 125 C | at most 0.1 | 0.0002 | met |
-| wordline_back_to_back_fast (V), ff | at most 0.1 | 0.0004 | met |
-| ready_edge_ignored, a write on the edge that raises ready never starts | at least 1 | 1 at every corner | met |
-| ready_edge_wordline (V) | at most 0.1 | 0.0003 at ff | met |
+| seu_read_window, strikes between the wordline's rise and sae on the read cell and an unselected cell, word kept and later reads right | at least 8 | 8 at every corner | met |
+| seu_read_in_window, reads in progress right through a window strike (stretch) | printed | 4 of 8 at ss, 6 at sf, 8 elsewhere | printed |
+| sense_memory, threshold shift after a forced decision (steps) | at most 0.2 | 0.04 at ss | met |
+| wordline_back_to_back (V), ss at -40 and 125 C | at most 0.1 | 0.0012 | met |
+| wordline_back_to_back_fast (V), ff | at most 0.1 | 0.0019 | met |
+| ready_edge_wordline (V), writes asked for before and on the edge that raises ready | at most 0.1 | 0.0028 at ff | met |
+| slice_read_write, both cells of the extracted slice written and read (signoff/column_slice.toml) | at least 4 | 4 at every corner | met |
+| read_noise_margin_drawn, the extracted bitcell alone (signoff/warh12t.toml) | at least 100 | met at every corner | met |
 
-Other printed figures, from the same runs:
+Other printed figures, from the same run:
 
 | Figure | tt | Slow corner | Note |
 |---|---|---|---|
-| bitline split at sae, macro (mV) | 898 | 610 at sf | smallest over all reads and columns |
-| clock to wordline (ns) | 1.10 | 1.77 at ss, -40 C | timing bench |
-| sae to output (ns) | 0.50 | 1.03 at ss, -40 C | timing bench |
-| trim step (mV) | 1.8 to 2.4 | 1.3 to 2.3 at ss | offset bench, codes 15 to 16 |
-| bitline droop of a strike on an unselected cell (mV) | 117 | 191 at sf | read in progress wrong at ss and sf |
-| calibrated codes of the eight columns, no mismatch | 15 | 14 to 16 | macro bench |
+| bitline split at sae, macro (mV) | 474 | 322 at sf | smallest over all reads and columns |
+| clock to wordline (ns) | | 1.31 at ss, -40 C | timing bench |
+| wordline to sae (ns) | | 0.60 at ss, 125 C | timing bench |
+| sae to output (ns) | | 1.00 at ss, -40 C | timing bench; the amplifier's budget is 0.35 ns |
+| largest trim step next to the calibrated code (mV) | 1.74 to 2.03 | 2.91 to 3.39 at ff | offset bench, 20 samples |
+| smallest trim step next to the calibrated code (mV) | 1.58 to 1.86 | 0.88 at ss | offset bench, 20 samples |
+| bitline droop at sae of a window strike on the selected cell (mV) | 301 | 380 at ss | seu bench, against the same read with no strike |
+| the same for an unselected cell (mV) | 147 | 229 at ss | seu bench |
+| calibrated code of the eight columns, no mismatch | 14 | 12 to 15 | macro bench |
+| active power at the other corners (mW) | | 0.73 at ff | macro bench, not a row |
 
-Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
+In ss sample 9 the search's decision at code 8, taken right after the trims moved, favoured blb,
+while the settled crossing there lies at -2.4 mV, so the search ended at code 7 with 3.3 mV left
+instead of next to the crossing. The cause was not traced.
+
+The power bench (`signoff sim signoff/meisa.toml power --corner tt`, one column's schematic blocks
+with the extracted bitcell, 2026-12-23 22:20) gives 4.44 pJ a cycle in the alternating window:
+sense amplifiers 1.65, cells and bitlines 0.96, decoder and drivers 0.26, timing generator 0.94,
+registers and clock 0.56, outputs 0.07. The amplifier takes 0.57 pJ a read at tt in the trim
+characterisation (doc/trim_corners.md, schematic) against a budget of 0.45 pJ.
+
+The crossings of the ranges that the corners leave out are in doc/crossings.md, the trim
+characterisation in doc/trim_corners.md, and the runs that show each row can fail in
+doc/broken_copies.md. Rows not yet met and parts not yet built are listed in `signoff/pending`,
+which CI prints.
 
 ## Run time
 
-The last CI run, on a clean clone, took 80 minutes on 8 cores and 628 CPU minutes, against the
-30 minutes that CI aims at.
-The benches take one core each. Times are wall times of single runs under that CI load.
+The CI run above took 40.8 minutes of wall time on 8 cores and 281 CPU minutes (user 16,800 s,
+system 77 s), against the 200 CPU minutes that CI must stay within and the 30 minutes it aims at;
+a crossing run and three hand runs of the timing bench shared the machine during its first 21 minutes. Each bench's CPU
+time (user plus system) was read from its ngspice processes during that run.
 
-| Bench | Runs | Time a run |
-|---|---|---|
-| macro | 5 corners | 34 min |
-| seu | 5 corners | 15 min |
-| offset | 100 samples | 4.5 to 5 min |
-| timing | 3 | 6 min |
-| ready_edge | 5 corners | 4.4 min |
-| rnm | 100 samples | 2 s |
-| leakage | 1 | under 1 s |
+| Bench | Runs | CPU a run | CPU in the CI run |
+|---|---|---|---|
+| macro | 5 corners | 27 to 29 min | 142.5 min |
+| offset | 100 samples | 19 to 87 s, 45 s on average | 75.2 min |
+| seu | 5 corners | 5.8 to 6.1 min | 29.8 min |
+| timing | 3 | 3.9 to 4.1 min | 11.9 min |
+| sense_memory | 5 corners | 81 to 102 s | 7.2 min |
+| slice_rw (column slice) | 5 corners, and 5 under the planted fault | 35 to 41 s | 3.1 min, and about 3 under the fault |
+| rnm, leakage, layout, DRC, LVS, extraction, tests | | | about 10 min |
 
-Before the first full macro run at ss, a run of its first 20 ns there took 44 s of CPU.
+The power bench is not part of CI, since no row reads it; it took 3.6 CPU minutes at tt.
+`make crossings` took 23.2 CPU minutes, and `make trim-corners` 84 CPU minutes (57 minutes of wall
+time on two processes).
 
 ## Running it
 
@@ -161,11 +188,16 @@ into build/crossings (doc/crossings.md).
 
 ## Known limitations
 
-A strike that lands on an unselected cell while a wordline of its column is up moves charge from
-the struck node onto the floating bitline. The cell keeps its word, but the read in progress can be
-wrong, and it was at ss and sf. The seu bench prints the bitline droop of such a strike (droop_mv).
-The scrub read of later work corrects it. A strike on the selected cell itself left both the word
-and the read in progress correct at every corner.
+A strike that lands while a wordline is up, on the read cell or on another cell of its column,
+moves charge between the struck node and a floating bitline. The struck word is kept and every
+later read is right, at every corner, but the read in progress can be wrong: at sae the bitline
+drooped by up to 380 mV for a strike on the read cell and 229 mV for one on another cell (ss), and
+4 of the 8 reads in progress were counted right at ss and 6 at sf. The scrub read of later work
+corrects such a read.
 
 A cell that has never been written can sit with q and qn both low and vl and vr both high, drawing
 crowbar current, until its first write. The macro must be written before its power is judged.
+
+Active power is 0.545 mW at tt, over the 0.5 mW limit, and hold leakage at ff is 47.7 nA a bit,
+over the 5 nA stretch limit. Strikes on the inner nodes vl and vr are not recovered at most
+corners (seu_inner, stretch).

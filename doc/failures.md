@@ -75,3 +75,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **One ss sample kept 4.06 mV after calibration.** The step there was 2.32 mV, so the calibrated code did not sit next to the zero crossing of the offset. The calibration cycle and the bench's decision differ in what precedes sae (the previous decision and the code change), and the next step is to compare the two at that sample. This is still open (signoff/pending).
 
 **The macro's operating point failed at ss with the equalized amplifier.** The run from an operating point at full supply, which replaced the supply ramp that had stopped with 'timestep too small' under xtrtol=7, did not converge at ss once the amplifier's outputs and integrating nodes were equalized. `.options rshunt=1e12` gives every node a path of 1 TOhm to ground, 1.2 pA at full supply, far below a cell's leakage, and the operating point then took 13 s.
+
+**Benches lost their probes on the extracted slice.** The extracted netlist is flat, so the slice's nets are xsense_outp and xcell0_q where the schematic has xsense.outp and xcell0.q. signoff renames a probe only where the extracted instance starts its path, which the seu and timing decks' xone.xcolumn.xslice paths do not, and the command benches write their own decks. The seu and timing decks now name the slice's cell nodes as extracted, and the offset and sense_memory benches take the names from the netlist they are given.
+
+**The offset bench's wide search fell short on a low-gain corner.** It turned 40 mV into a setting with the nominal coupling gain of 0.07, while the extracted slice at ss gives 0.035, so it spanned 20 mV and found no flip. It now refits the gain from its own ends and repeats once.
+
+**The macro stopped with 'timestep too small' on the extracted slices.** At xtrtol=7 the run at tt stopped at 626 ns, and with 2 um write devices the run at ff stopped at 38.7 ns even at xtrtol=4. xtrtol=4 and the 3 um write driver ran all five corners to the end (CI run of 2026-12-24), at 27 to 29 CPU minutes a corner.
+
