@@ -29,7 +29,7 @@ xcdn dn vss cap_cmim w=6.27u l=6.27u $ 60 fF lengthens the input pair's integrat
 xcdp dp vss cap_cmim w=6.27u l=6.27u
 
 * fixed output load
-xcon outn vss cap_cmim w=6.53u l=6.53u $ 65 fF holds the largest trim step near 2.7 mV at ff
+xcon outn vss cap_cmim w=6.53u l=6.53u $ 65 fF, with the drawn slice's 43 fF of wiring, holds the largest trim step to 3.4 mV at ff
 xcop outp vss cap_cmim w=6.53u l=6.53u
 
 * offset trim on the output nodes
