@@ -2,14 +2,14 @@
 .subckt sense_amp bl blb sae trim0 trim1 trim2 trim3 trim4 sa_out vdd vss
 
 * tail
-xtail tail sae vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ a stronger tail resolves faster but raises the trim step at ff
+xtail tail sae vss vss sg13_lv_nmos w=5u l=0.13u ng=4 $ a weaker tail integrates longer, which divides the trim step; 5 um keeps the largest step at ff near 3.5 mV
 
 * input pair
-xinn dn bl tail vss sg13_lv_nmos w=40u l=0.13u ng=16 $ W L = 5.2 um2, untrimmed sigma near 3 mV and low Id/gm for a small step
+xinn dn bl tail vss sg13_lv_nmos w=40u l=0.13u ng=16 $ W L = 5.2 um2, the pair's own sigma near 3 mV and low Id/gm for a small step
 xinp dp blb tail vss sg13_lv_nmos w=40u l=0.13u ng=16
 
 * cross-coupled latch
-xlnn outn outp dn vss sg13_lv_nmos w=16u l=0.13u ng=4 $ regenerates the 130 fF output nodes
+xlnn outn outp dn vss sg13_lv_nmos w=16u l=0.13u ng=4 $ regenerates the output nodes, about 100 fF with the drawn wiring
 xlnp outp outn dp vss sg13_lv_nmos w=16u l=0.13u ng=4
 xlpn outn outp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ restores the losing node; wider only adds output load
 xlpp outp outn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
@@ -17,20 +17,19 @@ xlpp outp outn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 * precharge and equalize while sae is low
 * Both pairs are equalized as well as precharged, so the next decision starts
 * from the same state whichever side won the last one.
-xpreon outn sae vdd vdd sg13_lv_pmos w=1u l=0.13u $ 130 fF back to vdd within 1 ns at ss
+xpreon outn sae vdd vdd sg13_lv_pmos w=1u l=0.13u $ the output node back to vdd within 1 ns at ss
 xpreop outp sae vdd vdd sg13_lv_pmos w=1u l=0.13u
 xeqo outn sae outp vdd sg13_lv_pmos w=1u l=0.13u $ removes the last decision's residue between the outputs
-xpredn dn sae vdd vdd sg13_lv_pmos w=1u l=0.13u $ 80 fF back to vdd within 1 ns at ss
+xpredn dn sae vdd vdd sg13_lv_pmos w=1u l=0.13u $ 60 fF back to vdd within 1 ns at ss
 xpredp dp sae vdd vdd sg13_lv_pmos w=1u l=0.13u
 xeqd dn sae dp vdd sg13_lv_pmos w=1u l=0.13u $ same for the integrating nodes
 
 * integrating node capacitance
-xcdn dn vss cap_cmim w=6.27u l=6.27u $ 60 fF lengthens the input pair's integration, which divides the trim step
-xcdp dp vss cap_cmim w=6.27u l=6.27u
+xcdn dn vss cap_cmim w=4.43u l=4.43u $ 30 fF lengthens the input pair's integration, which divides the trim step; both nodes fall to 0 V every read, 2.9 fJ a read for each fF on the pair
+xcdp dp vss cap_cmim w=4.43u l=4.43u
 
-* fixed output load
-xcon outn vss cap_cmim w=6.53u l=6.53u $ 65 fF, with the drawn slice's 43 fF of wiring, holds the largest trim step to 3.4 mV at ff
-xcop outp vss cap_cmim w=6.53u l=6.53u
+* No fixed output load: the drawn slice's wiring and the latch's own devices load each output,
+* and the trim unit is sized against that load for the step.
 
 * offset trim on the output nodes
 xtrim outp outn trim0 trim1 trim2 trim3 trim4 vdd vss trim_array

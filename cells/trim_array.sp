@@ -30,70 +30,70 @@ xdrvn4 trimd4 trimb4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=16
 * trim units
 * Bit k repeats one unit 2^k times: a switch to each side in series, their shared
 * diffusion the unit's top node and its only load. A unit moves its channel and
-* junction charge between outp and outn, about 1.9 fF. Capacitors on shared top nodes
+* junction charge between outp and outn, about 0.6 fF. Capacitors on shared top nodes
 * left the drawn weights far from binary, since each bit's wiring to its capacitor
-* did not scale with the bit. The switch's 1.7 kOhm at ss with the unit's 1.9 fF gives
-* about 3 ps, against an output fall of about 450 ps.
-xswp0_0 outp trimd0 top0_0 vdd sg13_lv_pmos w=0.8u l=0.13u $ on when the bit is clear; the width sets a 1 mV step at ss on the extracted slice
-xswn0_0 outn trimb0 top0_0 vdd sg13_lv_pmos w=0.8u l=0.13u $ on when the bit is set, so a larger code loads outn
-xswp1_0 outp trimd1 top1_0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn1_0 outn trimb1 top1_0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp1_1 outp trimd1 top1_1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn1_1 outn trimb1 top1_1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp2_0 outp trimd2 top2_0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn2_0 outn trimb2 top2_0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp2_1 outp trimd2 top2_1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn2_1 outn trimb2 top2_1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp2_2 outp trimd2 top2_2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn2_2 outn trimb2 top2_2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp2_3 outp trimd2 top2_3 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn2_3 outn trimb2 top2_3 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp3_0 outp trimd3 top3_0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn3_0 outn trimb3 top3_0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp3_1 outp trimd3 top3_1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn3_1 outn trimb3 top3_1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp3_2 outp trimd3 top3_2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn3_2 outn trimb3 top3_2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp3_3 outp trimd3 top3_3 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn3_3 outn trimb3 top3_3 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp3_4 outp trimd3 top3_4 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn3_4 outn trimb3 top3_4 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp3_5 outp trimd3 top3_5 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn3_5 outn trimb3 top3_5 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp3_6 outp trimd3 top3_6 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn3_6 outn trimb3 top3_6 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp3_7 outp trimd3 top3_7 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn3_7 outn trimb3 top3_7 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp4_0 outp trimd4 top4_0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn4_0 outn trimb4 top4_0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp4_1 outp trimd4 top4_1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn4_1 outn trimb4 top4_1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp4_2 outp trimd4 top4_2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn4_2 outn trimb4 top4_2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp4_3 outp trimd4 top4_3 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn4_3 outn trimb4 top4_3 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp4_4 outp trimd4 top4_4 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn4_4 outn trimb4 top4_4 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp4_5 outp trimd4 top4_5 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn4_5 outn trimb4 top4_5 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp4_6 outp trimd4 top4_6 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn4_6 outn trimb4 top4_6 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp4_7 outp trimd4 top4_7 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn4_7 outn trimb4 top4_7 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp4_8 outp trimd4 top4_8 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn4_8 outn trimb4 top4_8 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp4_9 outp trimd4 top4_9 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn4_9 outn trimb4 top4_9 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp4_10 outp trimd4 top4_10 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn4_10 outn trimb4 top4_10 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp4_11 outp trimd4 top4_11 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn4_11 outn trimb4 top4_11 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp4_12 outp trimd4 top4_12 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn4_12 outn trimb4 top4_12 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp4_13 outp trimd4 top4_13 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn4_13 outn trimb4 top4_13 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp4_14 outp trimd4 top4_14 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn4_14 outn trimb4 top4_14 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswp4_15 outp trimd4 top4_15 vdd sg13_lv_pmos w=0.8u l=0.13u
-xswn4_15 outn trimb4 top4_15 vdd sg13_lv_pmos w=0.8u l=0.13u
+* did not scale with the bit. The switch's 5.4 kOhm at ss with the unit's 0.6 fF gives
+* about 3 ps, against an output fall of about 300 ps.
+xswp0_0 outp trimd0 top0_0 vdd sg13_lv_pmos w=0.3u l=0.13u $ on when the bit is clear; the width sets the step, near 3.5 mV at ff on the extracted slice with no fixed output load
+xswn0_0 outn trimb0 top0_0 vdd sg13_lv_pmos w=0.3u l=0.13u $ on when the bit is set, so a larger code loads outn
+xswp1_0 outp trimd1 top1_0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn1_0 outn trimb1 top1_0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp1_1 outp trimd1 top1_1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn1_1 outn trimb1 top1_1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp2_0 outp trimd2 top2_0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn2_0 outn trimb2 top2_0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp2_1 outp trimd2 top2_1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn2_1 outn trimb2 top2_1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp2_2 outp trimd2 top2_2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn2_2 outn trimb2 top2_2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp2_3 outp trimd2 top2_3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn2_3 outn trimb2 top2_3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp3_0 outp trimd3 top3_0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn3_0 outn trimb3 top3_0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp3_1 outp trimd3 top3_1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn3_1 outn trimb3 top3_1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp3_2 outp trimd3 top3_2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn3_2 outn trimb3 top3_2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp3_3 outp trimd3 top3_3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn3_3 outn trimb3 top3_3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp3_4 outp trimd3 top3_4 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn3_4 outn trimb3 top3_4 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp3_5 outp trimd3 top3_5 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn3_5 outn trimb3 top3_5 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp3_6 outp trimd3 top3_6 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn3_6 outn trimb3 top3_6 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp3_7 outp trimd3 top3_7 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn3_7 outn trimb3 top3_7 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp4_0 outp trimd4 top4_0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn4_0 outn trimb4 top4_0 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp4_1 outp trimd4 top4_1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn4_1 outn trimb4 top4_1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp4_2 outp trimd4 top4_2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn4_2 outn trimb4 top4_2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp4_3 outp trimd4 top4_3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn4_3 outn trimb4 top4_3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp4_4 outp trimd4 top4_4 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn4_4 outn trimb4 top4_4 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp4_5 outp trimd4 top4_5 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn4_5 outn trimb4 top4_5 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp4_6 outp trimd4 top4_6 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn4_6 outn trimb4 top4_6 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp4_7 outp trimd4 top4_7 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn4_7 outn trimb4 top4_7 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp4_8 outp trimd4 top4_8 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn4_8 outn trimb4 top4_8 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp4_9 outp trimd4 top4_9 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn4_9 outn trimb4 top4_9 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp4_10 outp trimd4 top4_10 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn4_10 outn trimb4 top4_10 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp4_11 outp trimd4 top4_11 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn4_11 outn trimb4 top4_11 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp4_12 outp trimd4 top4_12 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn4_12 outn trimb4 top4_12 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp4_13 outp trimd4 top4_13 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn4_13 outn trimb4 top4_13 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp4_14 outp trimd4 top4_14 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn4_14 outn trimb4 top4_14 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp4_15 outp trimd4 top4_15 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn4_15 outn trimb4 top4_15 vdd sg13_lv_pmos w=0.3u l=0.13u
 .ends trim_array

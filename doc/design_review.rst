@@ -77,9 +77,9 @@ row and in the README's results table, which say whether a figure is schematic o
      - A 1.14 um cap_cmim square is under the MIM.f area, and 31 units load each latch output
        with about 50 fF.
      - low
-     - The trim no longer uses cap_cmim units: a unit is two 0.8/0.13 um switches in series,
-       about 1.9 fF, drawn without wiring of its own. The amplifier's fixed capacitors are cap_cmim
-       well above MIM.f.
+     - The trim no longer uses cap_cmim units: a unit is two 0.3/0.13 um switches in series,
+       about 0.6 fF, drawn without wiring of its own. The amplifier's integrating capacitors are
+       cap_cmim well above MIM.f, and its outputs carry no fixed capacitor.
      - DRC of the drawn column slice (signoff/column_slice.toml), passed. The resolve time is
        printed in doc/trim_corners.md (schematic).
    * - R10
@@ -87,7 +87,8 @@ row and in the README's results table, which say whether a figure is schematic o
        which the power estimate left out.
      - low
      - Counted in the power budget.
-     - macro bench active_mw at tt: 0.545 mW in the CI run of 2026-12-24 (signoff/pending).
+     - macro bench active_mw at tt: 0.471 mW (signoff sim macro --corner tt, 2026-12-24,
+       extracted slice and bitcell), met.
    * - R11
      - The sae chain was to be sized at ss, but the split was thought to build slowest at fs.
      - low
@@ -159,25 +160,28 @@ Review of the first circuit and of the revised plan
    * - R15
      - Active power was 0.544 mW, the eight amplifiers taking 5.1 pJ a read and write pair.
      - high
-     - A lighter amplifier (60 fF integrating, 65 fF fixed output load) and a power bench that
-       prints each block group's energy a cycle.
-     - power bench at tt (4.44 pJ a cycle, amplifiers 1.65) and the macro's active_mw: 0.545 mW in
-       the CI run of 2026-12-24, missed (signoff/pending). The amplifier takes 0.57 pJ a read at tt
-       (doc/trim_corners.md, schematic), over its 0.45 pJ budget.
+     - A lighter amplifier (30 fF integrating, no fixed output load, 0.3 um trim switches, a
+       5 um tail) and a power bench that prints each block group's energy a cycle.
+     - macro active_mw at tt: 0.471 mW (signoff sim macro --corner tt, 2026-12-24, extracted
+       slice and bitcell), met; it was 0.545 mW with the earlier amplifier. The power bench with
+       the extracted slice in place of its schematic columns (ngspice by hand, tt) gave 4.54 pJ a
+       cycle against 5.23 before, the timing generator taking 1.04 pJ of it. The plan's 0.36 mW
+       is not reached.
    * - R16
      - Read access was 3.31 ns at ss, -40 C, with sae to output 1.03 ns.
      - medium
      - Faster replica path and decoder, an amplifier with a lighter output node, sae timed with
        the split well above the strike droop.
-     - timing bench at ss at both temperature ends: 2.80 ns at -40 C and 2.82 ns at 125 C in the
-       CI run of 2026-12-24, with sae to output 1.00 and 0.92 ns. The 2.5 ns aim and the 0.35 ns
-       resolve budget are not reached; read_access holds.
+     - timing bench at ss at both temperature ends: 2.72 ns at -40 C and 2.75 ns at 125 C
+       (signoff sim timing --corner ss, 2026-12-24, extracted slice), with sae to output 0.93 and
+       0.86 ns; before the amplifier lost its fixed output load, 2.80 and 2.82 ns. The 2.5 ns aim
+       and the 0.35 ns resolve budget are not reached; read_access holds.
    * - R17
      - The trim switches' time constant was as slow as the output's fall, so the step followed the
        slew and was not uniform.
      - medium
-     - Unit switches of 0.8/0.13 um whose shared diffusion is the unit, about 3 ps at ss against
-       an output fall of about 450 ps; the offset bench prints the largest and smallest step over
+     - Unit switches of 0.3/0.13 um whose shared diffusion is the unit, about 3 ps at ss against
+       an output fall of about 300 ps; the offset bench prints the largest and smallest step over
        the codes next to the calibrated one.
      - doc/trim_corners.md and the offset bench's step_mv and smallest_step_mv.
    * - R18

@@ -12,7 +12,7 @@ proc column_slice::draw {} {
     set sa [sense_amp::draw_core 14.0 [expr {$trimtop + 1.2}]]
     set tracks [dict get $sa tracks]
     lassign [dict get $sa box] - - saright satop
-    set caps [sense_amp::draw_caps [expr {$saright + 1.4}] [expr {$trimtop + 1.2}] {xcdn dn 1.3 xcdp dp 1.3 xcon outn 2.14 xcop outp 2.14}]
+    set caps [sense_amp::draw_caps [expr {$saright + 1.4}] [expr {$trimtop + 1.2}] {xcdn dn 1.3 xcdp dp 1.3}]
     set y [expr {$satop + 1.0}]
     set pw [precharge_write::draw 0 $y]
     set logic [sense_amp::draw_logic 12.0 $y]
@@ -45,10 +45,11 @@ proc column_slice::draw {} {
         draw::via 3 $x $to h
     }
 
-    # latch outputs down to the trim switches
+    # latch outputs down to the trim switches, their tracks drawn on to the drop
     foreach net {outn outp} x [list [expr {$xend + 0.3}] [expr {$xend + 0.9}]] {
         set from [dict get $tracks $net]
         set to [dict get $trim tracks $net]
+        draw::wire m3 0.2 $xend $from [expr {$x + 0.1}] $from
         draw::via 3 $x $from h
         draw::wire m4 0.2 $x $from $x $to
         draw::via 3 $x $to h
@@ -67,11 +68,7 @@ proc column_slice::draw {} {
     set plates [dict get $caps plates]
     lassign [lindex $plates 0] ax1 ay1 ax2 ay2
     lassign [lindex $plates 1] bx1 by1 bx2 by2
-    lassign [lindex $plates 2] cx1 cy1 cx2 cy2
-    lassign [lindex $plates 3] dx1 dy1 dx2 dy2
     draw::rect m5 $ax1 [expr {$ay1 - 0.6}] $bx2 [expr {$ay1 + 1.0}]
-    draw::rect m5 $cx1 [expr {$cy1 - 1.0}] $dx2 [expr {$cy1 + 1.0}]
-    draw::rect m5 [expr {$bx2 - 1.0}] [expr {$ay1 - 0.6}] $bx2 $dy2
     set vss [dict get $sa vss]
     draw::rect m1 [dict get $sa xend] [expr {$vss - 0.2}] [expr {$bx2 - 0.5}] [expr {$vss + 0.2}]
     foreach x [list [expr {$bx2 - 1.5}] [expr {$bx2 - 0.9}]] {
@@ -81,10 +78,11 @@ proc column_slice::draw {} {
         draw::rect $layer [expr {$bx2 - 1.7}] [expr {$vss - 0.15}] [expr {$bx2 - 0.7}] [expr {$vss + 0.15}]
     }
 
-    # switch gate drivers above the capacitors, their lines down to the switches, and their
+    # switch gate drivers beside the output latch, above the amplifier's tracks, which the
+    # latch outputs leave on Metal4 beneath them; their lines down to the switches, and their
     # supplies from the capacitors' vss plate and the output latch's vdd rail
     set ix0 [expr {$lx1 + 1.5}]
-    set inverters [trim_array::draw_drivers $ix0 [expr {$cy2 + 1.5}]]
+    set inverters [trim_array::draw_drivers $ix0 [expr {max($ay2 + 1.5, $satop + 1.0)}]]
     set lines [concat [dict get $trim lines] [dict get $sa lines]]
     set x [expr {$ix0 + 0.6}]
     dict for {net point} [dict get $caps points] {
@@ -115,8 +113,8 @@ proc column_slice::draw {} {
     draw::overlaps $lines
     set ivss [dict get $inverters vss]
     draw::rect m1 [expr {$ix0 - 0.8}] [expr {$ivss - 0.2}] [expr {$ix0 + 0.2}] [expr {$ivss + 0.2}]
-    draw::rect m5 [expr {$ix0 - 0.9}] [expr {$cy2 - 1.5}] [expr {$ix0 + 0.1}] [expr {$ivss + 0.2}]
-    draw::rect m5 [expr {$ix0 - 0.9}] [expr {$cy2 - 1.5}] [expr {$cx1 + 1.0}] [expr {$cy2 - 0.5}]
+    draw::rect m5 [expr {$ix0 - 0.9}] [expr {$ay2 - 1.5}] [expr {$ix0 + 0.1}] [expr {$ivss + 0.2}]
+    draw::rect m5 [expr {$ix0 - 0.9}] [expr {$ay2 - 1.5}] [expr {$ax1 + 1.0}] [expr {$ay2 - 0.5}]
     draw::stack 1 5 [expr {$ix0 - 0.4}] $ivss
     foreach layer {m2 m3 m4} {
         draw::rect $layer [expr {$ix0 - 0.8}] [expr {$ivss - 0.2}] [expr {$ix0 - 0.0}] [expr {$ivss + 0.2}]

@@ -1,4 +1,4 @@
-# StrongARM sense amplifier: its transistors, the fixed capacitors and the SR output latch
+# StrongARM sense amplifier: its transistors, the integrating capacitors and the SR output latch
 #
 # The tail, the input pair and the two latch pairs stand in four rows of units, dummy A B B A
 # dummy, so that each pair shares one centroid. A unit's drains rise on Metal2 to the channel
@@ -9,7 +9,7 @@
 namespace eval sense_amp {
     # device sizes of cells/sense_amp.sp: model w l fingers
     variable size {
-        xtail {sg13_lv_nmos 8 0.13 4}
+        xtail {sg13_lv_nmos 5 0.13 4}
         xinn {sg13_lv_nmos 40 0.13 16}
         xinp {sg13_lv_nmos 40 0.13 16}
         xlnn {sg13_lv_nmos 16 0.13 4}
@@ -38,10 +38,8 @@ namespace eval sense_amp {
         xrp2 {sg13_lv_pmos 0.4 0.13 1}
         xrn1 {sg13_lv_nmos 1.2 0.13 1}
         xrn2 {sg13_lv_nmos 1.2 0.13 1}
-        xcdn {cap_cmim 6.27 6.27}
-        xcdp {cap_cmim 6.27 6.27}
-        xcon {cap_cmim 6.53 6.53}
-        xcop {cap_cmim 6.53 6.53}
+        xcdn {cap_cmim 4.43 4.43}
+        xcdp {cap_cmim 4.43 4.43}
     }
 
     # rows from the bottom: the A and B devices (the tail is one device in four units), drain
@@ -345,7 +343,7 @@ proc sense_amp::draw_logic {x0 y0} {
     return [draw::pair_block $x0 $y0 $spec $logic_tracks]
 }
 
-# Fixed capacitors, two to a row, bottom plates joined on Metal5 for vss. Each top plate reaches
+# Integrating capacitors, two to a row, bottom plates joined on Metal5 for vss. Each top plate reaches
 # Metal4 left of its capacitor through an island of Metal5 clear of the bottom plates, lead um
 # out, so that the Metal4 lines of one column stay apart. Returns {net {x y}} of the Metal4
 # points, the Metal5 plates and the box.

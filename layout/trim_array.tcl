@@ -10,7 +10,7 @@ namespace eval trim_array {
     # device sizes of cells/trim_array.sp: model w l fingers
     variable size {
         xinv {sg13_lv_pmos 0.15 0.13 1 sg13_lv_nmos 0.15 0.13 1}
-        xsw {sg13_lv_pmos 0.8 0.13 1}
+        xsw {sg13_lv_pmos 0.3 0.13 1}
     }
     variable bits 5
     variable pitch 0.51
@@ -80,6 +80,16 @@ proc trim_array::draw {x0 y0 xend} {
             draw::via 2 $rx [dict get $track $net] v
         }
         set x [expr {$x + 2 * $pitch}]
+    }
+
+    # every contact gets a Metal1 pad of the layer's least area, which a 0.3 um device's own
+    # contact does not reach
+    set contacts [dict keys $drains]
+    dict for {k xs} $risers {
+        lappend contacts {*}$xs
+    }
+    foreach cx $contacts {
+        draw::rect m1 [expr {$cx - 0.145}] [expr {$row_y - 0.16}] [expr {$cx + 0.145}] [expr {$row_y + 0.16}]
     }
 
     # outp and outn contacts to their tracks

@@ -34,6 +34,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The drawn amplifier remembered its last decision again.** On the extracted slice at ss, nominal devices, the threshold after a decision for bl lay 0.31 mV above the one after a decision for blb, 0.27 steps against the 0.2 allowed, and a copy with both equalizers removed gave the same figure. The outn track ran beside the SR latch's inner node rn with 2.2 fF, and rn rests high or low by the last decision. The output latch's tracks now put outn beside outnb and outp beside outpb at either end, and the memory fell to 0.011 steps (sense_memory bench by hand on the extracted slice).
 
+**Active power stayed at 0.545 mW on the drawn slice.** The amplifier carried 65 fF of fixed capacitance on each output and 60 fF on each integrating node, and the drawn wiring added about 43 fF to each output, so every read discharged about 170 fF on the losing output and 90 fF on each of dn and dp. The power bench with the extracted slice (ngspice by hand, tt) gave 5.23 pJ a cycle, the macro 0.545 mW. The fixed output capacitors are gone and the trim unit shrank from 0.8 to 0.3 um switches, so the unit keeps its share of the smaller output node; the integrating capacitors went from 60 to 30 fF and the tail from 8 to 5 um, whose longer integration takes back the step that the smaller capacitors gave up. The same bench gave 4.54 pJ a cycle and the macro 0.471 mW at tt (signoff sim macro --corner tt, extracted slice), with the largest step at ff 3.06 to 3.57 mV over 20 samples (signoff sim offset --corner ff). Switches of 0.25 um were tried first, but a device that narrow leaves no room for the kit's contact bar.
+
+**The trim drivers' vss stack shorted outp.** With the capacitors smaller, the switch drivers, placed above the capacitors, came down beside the amplifier's output tracks, and their Metal4 landing for vss sat on the Metal4 line that takes outp down to the trim row. LVS found outp merged with vss. The drivers now sit beside the output latch, above the amplifier's tracks. Each contact of the 0.3 um switches also needed a Metal1 pad of the layer's least area, held 0.185 um from the gate buses.
+
 ## Periphery
 
 **A write at ff failed on the extracted slice.** With 2 um write devices the timing bench at ff wrote nothing: blb fell to 0.1 V, but the floating bl sagged from 1.32 to 0.15 V through the cell's q node before qn turned, and the cell went back to its old value. The same 2 um driver gave 1.10 ns of write time at ss, 125 C. At 3 um the write at ff completes and the write time at ss, 125 C is 0.91 ns (hand runs of the CI's timing decks with the new slice extracted).
