@@ -5,7 +5,7 @@ CONTROLLER := rtl/meisa_clock_gate.sv rtl/meisa_column_search.sv rtl/meisa_ctrl.
 COSIM := build/rtl/macro_cosim.vvp build/rtl/meisa_ctrl_cosim.vvp
 CORNER ?= tt
 
-.PHONY: all rtl sim test check pending trim-corners crossings clean
+.PHONY: all rtl sim test check pending trim-corners crossings calibration-yield datasheet-plots clean
 
 all: rtl
 
@@ -73,3 +73,19 @@ layout:
 layout-png: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/warh12t.gds -rd png=doc/layout_warh12t.png -rd width=500
 	klayout -zz -r layout/plot.py -rd gds=build/layout/column_slice.gds -rd png=doc/layout_column_slice.png -rd width=700
+
+# controller calibrations on the real-number model at the offset spread and step of ss and ff
+calibration-yield:
+	tclsh benches/calibration_yield.tcl
+
+# datasheet curves from the last signoff run of signoff/meisa.toml, with matplotlib in a venv of
+# the build
+VENV := build/venv
+
+$(VENV)/bin/python: doc/plots/requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r doc/plots/requirements.txt
+	touch $@
+
+datasheet-plots: $(VENV)/bin/python
+	$(VENV)/bin/python doc/plots/datasheet_plots.py

@@ -2,30 +2,30 @@
 .subckt trim_array outp outn trim0 trim1 trim2 trim3 trim4 vdd vss
 
 * switch gate drivers
-* Each bit has its own pair of inverters sized with its switches. The output
-* swing couples into the gates of the switches that are on, and a driver shared
-* by bits of different size lets the larger bits' gates follow more, which made
-* the step from code 15 to 16 about 30 % short.
-xinvp0 trimb0 trim0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ one unit per unit switch
-xinvn0 trimb0 trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xdrvp0 trimd0 trimb0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xdrvn0 trimd0 trimb0 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xinvp1 trimb1 trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 $ two units
-xinvn1 trimb1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
-xdrvp1 trimd1 trimb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2
-xdrvn1 trimd1 trimb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
-xinvp2 trimb2 trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=4 $ four units
-xinvn2 trimb2 trim2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
-xdrvp2 trimd2 trimb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=4
-xdrvn2 trimd2 trimb2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=4
-xinvp3 trimb3 trim3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=8 $ eight units
-xinvn3 trimb3 trim3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8
-xdrvp3 trimd3 trimb3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=8
-xdrvn3 trimd3 trimb3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=8
-xinvp4 trimb4 trim4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=16 $ sixteen units
-xinvn4 trimb4 trim4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=16
-xdrvp4 trimd4 trimb4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=16
-xdrvn4 trimd4 trimb4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=16
+* Each bit has its own pair of inverters. A gate line runs about 60 um to its bit's
+* switches and carries about 15 fF, mostly wire, so every bit gets the same stiff driver:
+* the trims must settle within the 0.6 ns between the flip-flops' edge and sae, and the
+* output swing must not move the gates of the switches that are on.
+xinvp0 trimb0 trim0 vdd vdd sg13_lv_pmos w=4u l=0.13u $ the gate lines settle about 0.5 ns after the trim flip-flop switches, at ss and -40 C
+xinvn0 trimb0 trim0 vss vss sg13_lv_nmos w=2u l=0.13u
+xdrvp0 trimd0 trimb0 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdrvn0 trimd0 trimb0 vss vss sg13_lv_nmos w=2u l=0.13u
+xinvp1 trimb1 trim1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xinvn1 trimb1 trim1 vss vss sg13_lv_nmos w=2u l=0.13u
+xdrvp1 trimd1 trimb1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdrvn1 trimd1 trimb1 vss vss sg13_lv_nmos w=2u l=0.13u
+xinvp2 trimb2 trim2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xinvn2 trimb2 trim2 vss vss sg13_lv_nmos w=2u l=0.13u
+xdrvp2 trimd2 trimb2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdrvn2 trimd2 trimb2 vss vss sg13_lv_nmos w=2u l=0.13u
+xinvp3 trimb3 trim3 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xinvn3 trimb3 trim3 vss vss sg13_lv_nmos w=2u l=0.13u
+xdrvp3 trimd3 trimb3 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdrvn3 trimd3 trimb3 vss vss sg13_lv_nmos w=2u l=0.13u
+xinvp4 trimb4 trim4 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xinvn4 trimb4 trim4 vss vss sg13_lv_nmos w=2u l=0.13u
+xdrvp4 trimd4 trimb4 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdrvn4 trimd4 trimb4 vss vss sg13_lv_nmos w=2u l=0.13u
 
 * trim units
 * Bit k repeats one unit 2^k times: a switch to each side in series, their shared

@@ -182,7 +182,9 @@ Review of the first circuit and of the revised plan
      - medium
      - Unit switches of 0.3/0.13 um whose shared diffusion is the unit, about 3 ps at ss against
        an output fall of about 300 ps; the offset bench prints the largest and smallest step over
-       the codes next to the calibrated one.
+       the codes next to the calibrated one. The switches' gate drivers are 4 and 2 um for every
+       bit, so the gate lines settle about 0.5 ns after the trim flip-flop at ss and -40 C, before
+       sae; with drivers of one unit's width a search at fs ended three codes away.
      - doc/trim_corners.md and the offset bench's step_mv and smallest_step_mv.
    * - R18
      - d_cosim's default 1 ns delay moved the trim bits just before sae.

@@ -9,7 +9,7 @@
 namespace eval trim_array {
     # device sizes of cells/trim_array.sp: model w l fingers
     variable size {
-        xinv {sg13_lv_pmos 0.15 0.13 1 sg13_lv_nmos 0.15 0.13 1}
+        xinv {sg13_lv_pmos 4 0.13 1 sg13_lv_nmos 2 0.13 1}
         xsw {sg13_lv_pmos 0.3 0.13 1}
     }
     variable bits 5
@@ -115,8 +115,8 @@ proc trim_array::draw {x0 y0 xend} {
     return [dict create tracks $track box [list $x0 $y0 $xend $top] vdd $vdd lines {} bar {} xend $xend]
 }
 
-# The switch gate drivers: for each bit an inverter to trimb and a second one to trimd, each
-# with one unit's width per unit switch; lower left at (x0, y0)
+# The switch gate drivers: for each bit an inverter to trimb and a second one to trimd, the
+# same for every bit; lower left at (x0, y0)
 proc trim_array::draw_drivers {x0 y0} {
     variable size
     variable bits
@@ -124,9 +124,8 @@ proc trim_array::draw_drivers {x0 y0} {
     set columns {}
     set tracks {}
     for {set k 0} {$k < $bits} {incr k} {
-        set n [expr {1 << $k}]
-        set p [expr {$pw * $n}]
-        set q [expr {$nw * $n}]
+        set p $pw
+        set q $nw
         lappend columns [list [list xinvp$k $pmodel $p $pl 0 trimb$k trim$k vdd] [list xinvn$k $nmodel $q $nl 0 trimb$k trim$k vss]]
         lappend columns [list [list xdrvp$k $pmodel $p $pl 0 trimd$k trimb$k vdd] [list xdrvn$k $nmodel $q $nl 0 trimd$k trimb$k vss]]
         lappend tracks trim$k trimb$k trimd$k

@@ -16,7 +16,8 @@ module meisa_column_search (
     logic [2:0] total;
     logic [4:0] trial_next;
 
-    assign total = votes + {2'b00, decision};
+    // decision is gated by cal so that the adder stays still through the reads after calibration
+    assign total = votes + {2'b00, decision & cal};
     assign trial_next = (bit_index == 3'd0) ? 5'b00000 : (5'b00001 << (bit_index - 3'd1));
 
     always_ff @(posedge clk or negedge reset_n) begin

@@ -26,7 +26,7 @@ proc sim::run {name body} {
     close $out
     set failed [catch {exec ngspice -b $deck >& $log} message]
     set text [sim::read_file $log]
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {(?m)^error:}} {
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\y} {Timestep too small} {simulation\(s\) aborted} {(?m)^error:}} {
         if {[regexp -- $pattern $text match]} {
             error "ngspice failed in $name: '$match', see $log"
         }

@@ -60,6 +60,29 @@ released and left floating when sae fires, as in a read. The search takes 30 cyc
 two-cycle reset synchroniser. A code that ends at 0 or 31 means the range was short, and the
 controller keeps it and raises ready anyway. Once ready rises the controller gates its own clock.
 
+## Model and controller
+
+`model/meisa.sv` is a real-number SystemVerilog model of the core, everything but the controller,
+with the core's ports. A read's clock-to-data time is the sum of clock to wordline, wordline to sae
+and sae to dout; the bitline split at sae is the split rate times the wordline-to-sae time; and each
+column's offset at code k is its untrimmed offset plus (k - 15.5) steps. A stored bit reads wrong
+when the split does not exceed the offset that works against it. Calibration runs through the real
+controller's cycles, and accesses before ready are ignored, as in the transistors. The model
+reads its parameters from a plain file named by `+meisa_params=FILE`.
+
+The model bench (`benches/model.tcl`) takes those parameters from block runs at the same corner on
+the extracted slice and the schematic periphery: the read path for the two delays, a column for the
+split rate and the amplifier's resolve through the dout buffer, and the slice's decision thresholds
+at codes 15 and 16 for the step. It then runs the model in Icarus and one transistor read of a
+column, and prints both access times and their difference (model_agreement). The controller's bench
+(`benches/logic.tcl`) runs the controller RTL against the model: calibration on offsets of both
+signs and beyond both range ends, a reset during calibration, writes before ready and on the edge
+that raises it, checkerboard and inverse on all 16 words, and read after write. A second controller
+there takes chosen splits of the five votes. The reset test (`benches/reset.tcl`) checks that every
+output of the controller and the model is known at every clock edge after reset. The flow
+(`flow/flow.tcl`) takes the controller through the stock OpenROAD flow on sg13g2_stdcell with the
+kit's integrated clock gate, and times it with one corner loaded at a time and a 5% derate.
+
 ## Results
 
 The figures below come from the CI run of commit 29f27b6 on a clean clone, on 2026-12-24
@@ -155,9 +178,10 @@ time on two processes).
 ## Running it
 
 The project needs ngspice with the OSDI PSP models of the PDK, Icarus Verilog, Tcl 8.6, Magic,
-netgen and KLayout, and the IHP SG13G2 PDK under `$PDK_ROOT`, all present on the project's
-machines. It also needs `signoff`, the project's sign-off command, which runs every bench at every
-corner on the extracted core and holds each figure to the specification. Its last line is the
+netgen, KLayout, OpenROAD and Yosys with its slang front end, OpenROAD-flow-scripts under
+`$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`, all present on the project's machines.
+It also needs `signoff`, the project's sign-off command, which runs every bench at every corner on
+the extracted core and holds each figure to the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
@@ -171,7 +195,10 @@ column slice into build/layout, and `make layout-png` redraws the two plots in d
 KLayout (Magic's own plot command did not render cells read back from GDS). `make trim-corners`
 repeats the sense amplifier's trim characterisation and rewrites `doc/trim_corners.md`, and
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
-into build/crossings (doc/crossings.md).
+into build/crossings (doc/crossings.md). `make calibration-yield` runs 2000 calibrations a corner
+through the model and the controller RTL in Icarus. `make datasheet-plots` redraws the datasheet's
+curves from the last `signoff run signoff/meisa.toml`, with matplotlib installed into a venv under
+build/ from doc/plots/requirements.txt.
 
 ## Layout of the repository
 
@@ -180,11 +207,13 @@ into build/crossings (doc/crossings.md).
 | cells/ | one hand-written SPICE subcircuit a block, and the column and core levels |
 | layout/ | Magic Tcl that draws the bitcell and the column slice with the kit's device generators |
 | rtl/ | the calibration controller and its d_cosim shell |
+| model/ | the real-number SystemVerilog model of the core and its Icarus benches |
+| flow/ | the controller through the stock OpenROAD flow on sg13g2_stdcell |
 | benches/ | ngspice decks and Tcl command benches; benches/lib holds shared parts |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | tests/ | tests of the project's own measurement code (`tclsh tests/all.tcl`), test cases and planted faults |
-| doc/ | design review, design failures, rows shown to fail, trim characterisation, crossings and layout plots |
+| doc/ | datasheet, design review, design failures, rows shown to fail, trim characterisation, crossings and plots |
 
 ## Known limitations
 

@@ -18,5 +18,6 @@ planted faults of `signoff/warh12t.toml` and `signoff/column_slice.toml` are pat
 | offset_trimmed, trim_range (offset.trimmed_mv, offset.code_margin) | The offset bench's sample 2 at tt (schematic slice) with xinn widened from 40 to 60 um, an input pair skewed beyond the trim's reach. | the bench by hand, with signoff's header and netlist | trimmed_mv 13.99 (at most 4) and code_margin 0 (at least 1). |
 | sense_memory (sense_memory.memory_steps) | The extracted slice at ss with both equalizers removed and the precharge devices of dn and dp cut from 1 to 0.15 um. | sense_memory.tcl by hand with signoff's header for ss, nominal devices, 85 s CPU | 0.299 steps (at most 0.2). With the equalizers removed alone the figure was 0.035, so the 1 um precharge of dn and dp clears most of the last decision by itself. |
 | write_time (timing.write_ns) | The CI's timing deck at ss, 125 C, with the four write-stack devices of the extracted slice cut from 3 to 0.6 um (their junction areas left as drawn). | ngspice by hand, 200 s CPU | The written cell never reaches its new rails, so q_write1 and the measures after it find nothing and the run gives no write time, which fails the row. |
+| wordline_back_to_back (timing.previous_wl_v) | The timing deck of `signoff sim signoff/meisa.toml timing --corner ss` at 125 C (extracted slice, amplifier without fixed output load), with the wordline enable gate of the timing generator taken from the local clock instead of the replica of the register and address path, so wl_en no longer waits for the new address to reach the predecoders. | ngspice by hand, 210 s CPU | previous_wl_v 1.107 V (at most 0.1): the previous word's wordline rises to nearly the full supply at the next access, and that read's split at sae is -845 mV. |
 
-Not yet shown to fail on a broken circuit: ready_edge_wordline, which moved into the macro run (a macro copy takes about 28 CPU minutes), and wordline_back_to_back since its bench changed. Their measurement code has tests with known waveforms (tests/test_macro_check.tcl, tests/test_timing.tcl).
+Not yet shown to fail on a broken circuit: ready_edge_wordline, which moved into the macro run (a macro copy takes about 28 CPU minutes). Its measurement code has tests with known waveforms (tests/test_macro_check.tcl).

@@ -36,6 +36,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Active power stayed at 0.545 mW on the drawn slice.** The amplifier carried 65 fF of fixed capacitance on each output and 60 fF on each integrating node, and the drawn wiring added about 43 fF to each output, so every read discharged about 170 fF on the losing output and 90 fF on each of dn and dp. The power bench with the extracted slice (ngspice by hand, tt) gave 5.23 pJ a cycle, the macro 0.545 mW. The fixed output capacitors are gone and the trim unit shrank from 0.8 to 0.3 um switches, so the unit keeps its share of the smaller output node; the integrating capacitors went from 60 to 30 fF and the tail from 8 to 5 um, whose longer integration takes back the step that the smaller capacitors gave up. The same bench gave 4.54 pJ a cycle and the macro 0.471 mW at tt (signoff sim macro --corner tt, extracted slice), with the largest step at ff 3.06 to 3.57 mV over 20 samples (signoff sim offset --corner ff). Switches of 0.25 um were tried first, but a device that narrow leaves no room for the kit's contact bar.
 
+**Calibration ended up to three codes from the crossing.** The trim switches' gate drivers had one unit's width per unit switch (0.15 um for bit 0), and each bit's gate lines carry about 15 fF, mostly wire, so at fs the lines of bits 1 and 2 were still halfway when sae fired 0.6 ns after the trim flip-flop. The offset bench takes the search's decision at that timing, and at code 10 of fs sample 2 it still followed code 12: the CI run of 2026-12-24 (commit 64246cd) gave 5.96 mV after calibration there, against the 4 mV limit. The same cause had left ss sample 9 of the run before three codes away. Every bit now has the same drivers of 4 and 2 um, which settle the lines about 0.5 ns after the flip-flop at ss and -40 C (ngspice by hand on the extracted slice), and the worst offsets after calibration over 20 samples a corner are 1.65, 1.52, 2.88, 1.33 and 2.19 mV at tt, ss, ff, sf and fs (signoff sim offset at each corner, extracted slice).
+
 **The trim drivers' vss stack shorted outp.** With the capacitors smaller, the switch drivers, placed above the capacitors, came down beside the amplifier's output tracks, and their Metal4 landing for vss sat on the Metal4 line that takes outp down to the trim row. LVS found outp merged with vss. The drivers now sit beside the output latch, above the amplifier's tracks. Each contact of the 0.3 um switches also needed a Metal1 pad of the layer's least area, held 0.185 um from the gate buses.
 
 ## Periphery
@@ -85,4 +87,18 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **The offset bench's wide search fell short on a low-gain corner.** It turned 40 mV into a setting with the nominal coupling gain of 0.07, while the extracted slice at ss gives 0.035, so it spanned 20 mV and found no flip. It now refits the gain from its own ends and repeats once.
 
 **The macro stopped with 'timestep too small' on the extracted slices.** At xtrtol=7 the run at tt stopped at 626 ns, and with 2 um write devices the run at ff stopped at 38.7 ns even at xtrtol=4. xtrtol=4 and the 3 um write driver ran all five corners to the end (CI run of 2026-12-24), at 27 to 29 CPU minutes a corner.
+
+**The macro run stopped at sf.** With the amplifier's fixed output capacitors gone, the trapezoidal rule stopped with 'timestep too small' at 686.7 ns, during a decision, in the CI run of 2026-12-24 (commit 64246cd), and a copy with xmu=0.45 stopped at 566.6 ns. The same deck with gear ran through in 46 CPU minutes against about 30 for the trapezoidal rule, and the macro bench now uses gear.
+
+**Error lines of ngspice went unseen.** The command benches' shared runner looked for `Error` lines with the pattern `\b`, which in a Tcl regular expression is a backspace and not a word boundary, so it never matched and only ngspice's exit code stopped a bad run. The pattern uses `\y` now, and a test runs ngspice on a deck that prints an Error line and exits 0.
+
+## Controller and flow
+
+**The instance name `cell` stopped synthesis.** The slang front end takes `cell` as a keyword. The flow's clock gate names its kit cell `icg`.
+
+**The clock tree's root buffer drove 16 leaves.** With CTS_BUF_DISTANCE at 100 the root buffer behind the clock gate drove 16 leaf buffers against the library's fanout limit of 8. At 50 the tree has three levels and no fanout violation.
+
+**Case analysis did not stop the gated clock in the power report.** OpenSTA kept 1e8 toggles a second on the gated clock with `set_case_analysis 0` on the gate's enable. `set_power_activity -activity 0 -duty 0` on the enable stops it.
+
+**OpenROAD's insert_buffer crashed.** It stopped with signal 11 in this build, so the run that shows the hold rows can fail inserts its buffers through the database API.
 
