@@ -22,8 +22,8 @@ row and in the README's results table, which say whether a figure is schematic o
      - high
      - The step, not the unit, is held to 3 mV where it is largest.
      - offset bench prints step_mv beside trimmed_mv at five corners and 20 samples; trim
-       characterisation in doc/trim_corners.md. In the CI run of 2026-12-24 (extracted slice) the
-       largest step was 3.39 mV (ff) and the worst trimmed offset 3.32 mV (ss sample 9), met. The
+       characterisation in doc/trim_corners.md. In the CI run of ffc0836 (extracted slice) the
+       largest step was 3.14 mV (ff) and the worst trimmed offset 2.88 mV (ff sample 17), met. The
        3 mV step bound holds at four corners and not at ff; the 4 mV residual holds at all five.
    * - R2
      - The step follows the first stage's gain and moves 2 to 4 times over the corners, and a
@@ -38,15 +38,17 @@ row and in the README's results table, which say whether a figure is schematic o
        not allow.
      - high
      - Budget 25 minutes a corner, time a short run at ss first, aim planted faults at one-run rows.
-     - Run times in the README. In the CI run of 2026-12-24 a macro run took 27 to 29 CPU
-       minutes a corner on the extracted slices, over the 25-minute budget, and CI took 40.8
-       minutes on 8 cores (281 CPU minutes): the 45-minute hold is met, the 30-minute aim is not.
+     - Run times in the README. In the CI run of a432cb0 a macro run took about 46 CPU minutes a
+       corner on the extracted slices with gear, over the 25-minute budget, and CI took 49.4
+       minutes on 8 cores (342 CPU minutes): the 30-minute aim is not met.
    * - R4
      - About 110 ungated controller flip-flops add about 0.39 mW, which the transistor figure does
        not count.
      - high
      - The controller's whole clock is gated once ready rises (rtl/meisa_clock_gate.sv).
-     - The flow's power report and the goal on the sum are not built yet (signoff/pending).
+     - flow bench (stock OpenROAD flow, power report at the window's activity with the gate
+       closed): 0.014 mW, and the goal on active_power plus controller_power gives 0.488 mW
+       against 0.5 in the CI run of ffc0836.
    * - R5
      - wl_en timed from the register outputs pulses the previous word's wordline in a
        back-to-back access.
@@ -59,14 +61,14 @@ row and in the README's results table, which say whether a figure is schematic o
      - medium
      - No sizing cures it. Listed in the datasheet as a known limitation for the later scrub read.
      - seu bench prints droop_mv and aside_droop_mv at sae, against the same read with no strike.
-       In the CI run of 2026-12-24 the droop was 279 to 380 mV on the read cell and 66 to 229 mV
+       In the CI run of ffc0836 the droop was 286 to 378 mV on the read cell and 73 to 226 mV
        on an unselected one, and every later read was right at every corner (see R12, R27).
    * - R7
      - sa_out taken ahead of the SR latch reads the precharge level on every edge.
      - low
      - sa_out is the SR latch output, which also drives dout.
-     - macro bench prints each column's calibrated code: 12 to 15 over the corners in the CI run
-       of 2026-12-24, none at 0 or 31; the offset bench's 100 calibrated codes ran from 7 to 17.
+     - macro bench prints each column's calibrated code: 12 to 14 over the corners in the CI run
+       of ffc0836, none at 0 or 31; the offset bench's 100 calibrated codes ran from 6 to 18.
    * - R8
      - The untrimmed offset measured at the reset code carries one unit of trim in the same
        direction for every sample.
@@ -87,15 +89,15 @@ row and in the README's results table, which say whether a figure is schematic o
        which the power estimate left out.
      - low
      - Counted in the power budget.
-     - macro bench active_mw at tt: 0.471 mW (signoff sim macro --corner tt, 2026-12-24,
-       extracted slice and bitcell), met.
+     - macro bench active_mw at tt: 0.474 mW in the CI run of ffc0836 (extracted slice and
+       bitcell), met.
    * - R11
      - The sae chain was to be sized at ss, but the split was thought to build slowest at fs.
      - low
      - In this PDK fs has the fast NMOS (mos_fs), so the split builds slowest at ss, -40 C. The
        chain was checked at every corner.
-     - macro bench prints split_mv at five corners; the smallest was 322 mV at sf and 330 mV at
-       ss (CI run of 2026-12-24, extracted slices). The timing bench prints split_at_sae_mv.
+     - macro bench prints split_mv at five corners; the smallest was 306 mV at sf and 318 mV at
+       ss (CI run of ffc0836, extracted slices). The timing bench prints split_at_sae_mv.
    * - S1
      - A 50 fC strike on qn of a selected cell while its wordline is up was thought to flip the
        cell for good.
@@ -162,8 +164,8 @@ Review of the first circuit and of the revised plan
      - high
      - A lighter amplifier (30 fF integrating, no fixed output load, 0.3 um trim switches, a
        5 um tail) and a power bench that prints each block group's energy a cycle.
-     - macro active_mw at tt: 0.471 mW (signoff sim macro --corner tt, 2026-12-24, extracted
-       slice and bitcell), met; it was 0.545 mW with the earlier amplifier. The power bench with
+     - macro active_mw at tt: 0.474 mW in the CI run of ffc0836 (extracted slice and bitcell),
+       met; it was 0.545 mW with the earlier amplifier. The power bench with
        the extracted slice in place of its schematic columns (ngspice by hand, tt) gave 4.54 pJ a
        cycle against 5.23 before, the timing generator taking 1.04 pJ of it. The plan's 0.36 mW
        is not reached.
@@ -173,8 +175,7 @@ Review of the first circuit and of the revised plan
      - Faster replica path and decoder, an amplifier with a lighter output node, sae timed with
        the split well above the strike droop.
      - timing bench at ss at both temperature ends: 2.72 ns at -40 C and 2.75 ns at 125 C
-       (signoff sim timing --corner ss, 2026-12-24, extracted slice), with sae to output 0.93 and
-       0.86 ns; before the amplifier lost its fixed output load, 2.80 and 2.82 ns. The 2.5 ns aim
+       (CI run of ffc0836, extracted slice), with sae to output 0.93 and 0.86 ns; before the amplifier lost its fixed output load, 2.80 and 2.82 ns. The 2.5 ns aim
        and the 0.35 ns resolve budget are not reached; read_access holds.
    * - R17
      - The trim switches' time constant was as slow as the output's fall, so the step followed the
@@ -197,20 +198,20 @@ Review of the first circuit and of the revised plan
      - high
      - The offset bench starts each decision from an operating point that skips the failing first
        Newton attempt, and every sample must give a value.
-     - offset bench at sf: 20 of 20 samples with a value in the CI run of 2026-12-24.
+     - offset bench at sf: 20 of 20 samples with a value in the CI run of ffc0836.
    * - R20
      - CI took 628 CPU minutes.
      - high
      - Offset bench in one ngspice process a sample with decisions placed from their resolve
        time, ready-edge case in the macro run, faults on short benches.
-     - CPU table in the README: 281 CPU minutes in the CI run of 2026-12-24, against 200
-       (signoff/pending, ci_time); the offset bench went from about 450 to 75 CPU minutes.
+     - CPU table in the README: 342 CPU minutes in the CI run of a432cb0, against 200
+       (signoff/pending, ci_time); the offset bench went from about 450 to about 47 CPU minutes.
    * - R21
      - slice_area and controller_area were not on the pending list.
      - low
-     - slice_area is printed from the drawn slice; controller_area stays listed until the flow
-       exists.
-     - signoff/pending.
+     - slice_area is printed from the drawn slice and controller_area from the routed
+       controller.
+     - CI run of ffc0836: 2704 um2 and 12,523 um2 (core at 50% utilisation).
    * - R22
      - seu_inner was misreported, and a cell left at the saddle passed the seu judgement.
      - high
@@ -248,9 +249,8 @@ Review of the first circuit and of the revised plan
      - high
      - Stated as a limitation with the measured droop; the binding rows are the kept word and the
        later reads.
-     - seu bench prints droop_mv and aside_droop_mv. In the CI run of 2026-12-24 the worst was
-       380 and 229 mV at ss, where 4 of 8 reads in progress were counted right (6 at sf, 8
-       elsewhere).
+     - seu bench prints droop_mv and aside_droop_mv. In the CI run of ffc0836 the worst was
+       378 and 226 mV at ss, where 5 of 8 reads in progress were right (6 at sf, 8 elsewhere).
    * - R28
      - The kickback bound could not be sized to.
      - high
@@ -269,8 +269,8 @@ Review of the first circuit and of the revised plan
      - medium
      - Both bounds hold over the sample steps.
      - offset bench's step_mv and smallest_step_mv over 20 samples a corner: in the CI run of
-       2026-12-24 the steps next to the calibrated code ran from 0.88 mV (ss) to 3.39 mV (ff), and
-       the trimmed offset held at 3.32 mV or less.
+       ffc0836 the steps next to the calibrated code ran from 1.09 mV (ss) to 3.14 mV (ff), and
+       the trimmed offset held at 2.88 mV or less.
    * - R31
      - 200 CPU minutes could not hold with the controller in every offset sample.
      - high

@@ -85,14 +85,15 @@ kit's integrated clock gate, and times it with one corner loaded at a time and a
 
 ## Results
 
-The figures below come from the CI run of commit 29f27b6 on a clean clone, on 2026-12-24
+The figures below come from the CI run of commit ffc0836 on a clean clone, on 2026-12-24
 (`.ci/run`, whose `signoff run signoff/meisa.toml` leaves its table in
 build/signoff/meisa/spec/table.md), unless a row names another run. The bitcell and the column
 slice are simulated from their extracted layouts (wiring capacitance, no resistance); the decoder,
 wordline drivers and timing generator are schematic with estimated wire loads. signoff marks a row
-"on the schematic" whenever a schematic block takes part, so the macro, seu and timing rows carry
-that mark although their slices and cells are extracted. The offset, sense_memory and rnm rows
-run on extracted blocks alone.
+"on the schematic" whenever a schematic block takes part, so the macro, seu, timing and model rows
+carry that mark although their slices and cells are extracted. The offset, sense_memory and rnm
+rows run on extracted blocks alone. The logic rows come from Icarus and the flow rows from the
+stock OpenROAD flow. doc/datasheet.md gives every row by corner.
 
 | Row | Limit | tt | Worst of the five corners | Status |
 |---|---|---|---|---|
@@ -100,80 +101,92 @@ run on extracted blocks alone.
 | calibration done before the first access | 1 | 1 | 1 at every corner | met |
 | seu, strikes on q and qn recovered | at least 4 | 4 | 4 at every corner | met |
 | seu_inner, strikes on vl and vr recovered (stretch) | at least 4 | 0 | 0 (3 at ff) | missed |
-| offset_trimmed (mV, 20 samples a corner) | at most 4 | 2.44 | 3.32 at ss (sample 9) | met |
-| offset_untrimmed (mV, stretch) | printed | -4.19 to 7.26 | -5.58 to 7.47 (ff, fs) | printed |
-| trim_range, codes left at the nearer end | at least 1 | 11 | 7 at ss | met |
-| read_access (ns), ss at -40 and 125 C | at most 4 | | 2.82 at ss, 125 C | met |
+| offset_trimmed (mV, 20 samples a corner) | at most 4 | 1.65 | 2.88 at ff (sample 17) | met |
+| offset_untrimmed (mV, stretch) | printed | -4.59 to 10.04 | -6.53 to 11.36 (fs, ff) | printed |
+| trim_range, codes left at the nearer end | at least 1 | 10 | 6 at ss | met |
+| read_access (ns), ss at -40 and 125 C | at most 4 | | 2.75 at ss, 125 C | met |
 | write_time (ns), ss at -40 and 125 C | at most 1.0 | | 0.91 at ss, 125 C | met |
-| read_time (ns, stretch) | reported | | 0.145 at ss, 125 C | reported |
-| read_noise_margin (mV, 20 samples a corner) | at least 100 | 353 | 227 at ff (sample 19) | met |
-| active_power (mW), tt only | at most 0.5 | 0.545 | | missed |
+| read_time (ns, stretch) | reported | | 0.143 at ss, 125 C | reported |
+| read_noise_margin (mV, 20 samples a corner) | at least 100 | 353 | 227 at ff | met |
+| active_power (mW), tt only | at most 0.5 | 0.474 | | met |
 | hold_leakage (nA a bit, stretch), ff only | at most 5 | | 47.7 at ff | missed |
-| slice_area (um2, stretch) | printed | 2992 | | printed |
+| model_agreement, read access of the model against the transistors (%) | at most 15 | 0.71 | | met |
+| logic_bench, failed checks of the controller bench | 0 | 0 | | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | met |
+| flow_violations of the routed controller | 0 | 0 | | met |
+| flow slacks, slow setup and hold, fast setup and hold (ns, 5% derate) | at least 0 | 4.11, 0.36, 4.51, 0.13 | | met |
+| slice_area (um2, stretch) | printed | 2704 | | printed |
+| controller_area (um2 of core, stretch) | printed | 12,523 | | printed |
 
 The project's own rows hold the cases of the design review (doc/design_review.rst).
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
 | seu_read_window, strikes between the wordline's rise and sae on the read cell and an unselected cell, word kept and later reads right | at least 8 | 8 at every corner | met |
-| seu_read_in_window, reads in progress right through a window strike (stretch) | printed | 4 of 8 at ss, 6 at sf, 8 elsewhere | printed |
-| sense_memory, threshold shift after a forced decision (steps) | at most 0.2 | 0.04 at ss | met |
+| seu_read_in_window, reads in progress right through a window strike (stretch) | printed | 5 of 8 at ss, 6 at sf, 8 elsewhere | printed |
+| sense_memory, threshold shift after a forced decision (steps) | at most 0.2 | 0.027 at sf | met |
 | wordline_back_to_back (V), ss at -40 and 125 C | at most 0.1 | 0.0012 | met |
 | wordline_back_to_back_fast (V), ff | at most 0.1 | 0.0019 | met |
-| ready_edge_wordline (V), writes asked for before and on the edge that raises ready | at most 0.1 | 0.0028 at ff | met |
+| ready_edge_wordline (V), writes asked for before and on the edge that raises ready | at most 0.1 | 0.0040 at ff | met |
+| split_at_sae_typical, the model bench's bitline split at sae (mV) | at least 200 | 444 at tt | met |
+| read_access_typical and model_access_typical (ns, printed) | printed | 1.724 and 1.712 at tt | printed |
+| controller_power, routed controller in the read and write window (mW, printed) | printed | 0.014 | printed |
 | slice_read_write, both cells of the extracted slice written and read (signoff/column_slice.toml) | at least 4 | 4 at every corner | met |
 | read_noise_margin_drawn, the extracted bitcell alone (signoff/warh12t.toml) | at least 100 | met at every corner | met |
+
+A goal of signoff/meisa.toml holds active_power plus controller_power, 0.488 mW, to 0.5 mW.
 
 Other printed figures, from the same run:
 
 | Figure | tt | Slow corner | Note |
 |---|---|---|---|
-| bitline split at sae, macro (mV) | 474 | 322 at sf | smallest over all reads and columns |
-| clock to wordline (ns) | | 1.31 at ss, -40 C | timing bench |
-| wordline to sae (ns) | | 0.60 at ss, 125 C | timing bench |
-| sae to output (ns) | | 1.00 at ss, -40 C | timing bench; the amplifier's budget is 0.35 ns |
-| largest trim step next to the calibrated code (mV) | 1.74 to 2.03 | 2.91 to 3.39 at ff | offset bench, 20 samples |
-| smallest trim step next to the calibrated code (mV) | 1.58 to 1.86 | 0.88 at ss | offset bench, 20 samples |
-| bitline droop at sae of a window strike on the selected cell (mV) | 301 | 380 at ss | seu bench, against the same read with no strike |
-| the same for an unselected cell (mV) | 147 | 229 at ss | seu bench |
-| calibrated code of the eight columns, no mismatch | 14 | 12 to 15 | macro bench |
-| active power at the other corners (mW) | | 0.73 at ff | macro bench, not a row |
+| clock to wordline (ns) | 0.82 | 1.31 at ss, -40 C | timing bench at ss, model bench at tt |
+| wordline to sae (ns) | 0.37 | 0.59 at ss, 125 C | the same |
+| sae to output (ns) | 0.51 | 0.93 at ss, -40 C | the same; the amplifier's budget is 0.35 ns |
+| largest trim step next to the calibrated code (mV) | 1.96 to 2.09 | 2.97 to 3.14 at ff | offset bench, 20 samples |
+| smallest trim step next to the calibrated code (mV) | 1.68 | 1.09 at ss | offset bench, 20 samples |
+| bitline droop at sae of a window strike (mV) | 303 | 378 at ss | seu bench, against the same read with no strike |
+| calibrated code of the eight columns, no mismatch | 13 | 12 to 14 | macro bench |
+| active power at the other corners (mW) | | 0.65 at ff | macro bench, not a row |
 
-In ss sample 9 the search's decision at code 8, taken right after the trims moved, favoured blb,
-while the settled crossing there lies at -2.4 mV, so the search ended at code 7 with 3.3 mV left
-instead of next to the crossing. The cause was not traced.
-
-The power bench (`signoff sim signoff/meisa.toml power --corner tt`, one column's schematic blocks
-with the extracted bitcell, 2026-12-23 22:20) gives 4.44 pJ a cycle in the alternating window:
-sense amplifiers 1.65, cells and bitlines 0.96, decoder and drivers 0.26, timing generator 0.94,
-registers and clock 0.56, outputs 0.07. The amplifier takes 0.57 pJ a read at tt in the trim
-characterisation (doc/trim_corners.md, schematic) against a budget of 0.45 pJ.
+The power bench with the extracted column slice in place of its schematic columns (ngspice by
+hand at tt, 2026-12-24) gives 4.54 pJ a cycle in the alternating window: the column slices
+(amplifiers, precharge and write, two cells each) 2.45, the other cells 0.15, decoder and drivers
+0.26, timing generator 1.04, registers and clock 0.58, outputs 0.06. On schematic blocks alone
+(`signoff sim signoff/meisa.toml power --corner tt`) the eight amplifiers take 1.05 pJ a cycle,
+0.26 pJ a read each, within the 0.45 pJ budget.
 
 The crossings of the ranges that the corners leave out are in doc/crossings.md, the trim
 characterisation in doc/trim_corners.md, and the runs that show each row can fail in
-doc/broken_copies.md. Rows not yet met and parts not yet built are listed in `signoff/pending`,
+doc/broken_copies.md. Parts not yet built and figures not yet met are listed in `signoff/pending`,
 which CI prints.
 
 ## Run time
 
-The CI run above took 40.8 minutes of wall time on 8 cores and 281 CPU minutes (user 16,800 s,
-system 77 s), against the 200 CPU minutes that CI must stay within and the 30 minutes it aims at;
-a crossing run and three hand runs of the timing bench shared the machine during its first 21 minutes. Each bench's CPU
-time (user plus system) was read from its ngspice processes during that run.
+The CI run of a432cb0 on a clean clone took 49.4 minutes of wall time on 8 cores and 342 CPU
+minutes (user 20,426 s, system 81 s), against the 200 CPU minutes that CI must stay within and the
+30 minutes it aims at (signoff/pending, ci_time). Its benches are those of ffc0836, which only
+corrected the power goal's figure names. Each bench's CPU time (user plus system) below was read
+every 10 to 15 s from its processes during the CI run of ffc0836, so a run shorter than that may
+be missed; the macro's figure is the run's last reading.
 
 | Bench | Runs | CPU a run | CPU in the CI run |
 |---|---|---|---|
-| macro | 5 corners | 27 to 29 min | 142.5 min |
-| offset | 100 samples | 19 to 87 s, 45 s on average | 75.2 min |
-| seu | 5 corners | 5.8 to 6.1 min | 29.8 min |
-| timing | 3 | 3.9 to 4.1 min | 11.9 min |
-| sense_memory | 5 corners | 81 to 102 s | 7.2 min |
-| slice_rw (column slice) | 5 corners, and 5 under the planted fault | 35 to 41 s | 3.1 min, and about 3 under the fault |
+| macro (gear) | 5 corners | about 46 min | about 230 min |
+| offset | 100 samples | 12 to 60 s, about 28 s on average | about 47 min |
+| seu | 5 corners | 5.1 to 5.7 min | 26.9 min |
+| timing | 3 | about 3.3 min | about 10 min |
+| model | tt | about 4 min | about 4 min, and 4 more under its planted fault |
+| sense_memory | 5 corners | about 40 s | about 4 min |
+| flow | 1 | about 2 min | about 2 min |
+| logic, reset | 1 each | about 1 s | under a minute, also under the planted fault |
+| slice_rw (column slice) | 5 corners, and 5 under the planted fault | 35 to 41 s | about 6 min |
 | rnm, leakage, layout, DRC, LVS, extraction, tests | | | about 10 min |
 
-The power bench is not part of CI, since no row reads it; it took 3.6 CPU minutes at tt.
-`make crossings` took 23.2 CPU minutes, and `make trim-corners` 84 CPU minutes (57 minutes of wall
-time on two processes).
+The power bench is not part of CI, since no row reads it; it took 3.4 CPU minutes at tt.
+`make crossings` took 23.2 CPU minutes and `make trim-corners` 84 CPU minutes (57 minutes of wall
+time on two processes), both on the amplifier before its last change. `make calibration-yield`
+takes about 1 CPU second.
 
 ## Running it
 
@@ -220,13 +233,20 @@ build/ from doc/plots/requirements.txt.
 A strike that lands while a wordline is up, on the read cell or on another cell of its column,
 moves charge between the struck node and a floating bitline. The struck word is kept and every
 later read is right, at every corner, but the read in progress can be wrong: at sae the bitline
-drooped by up to 380 mV for a strike on the read cell and 229 mV for one on another cell (ss), and
-4 of the 8 reads in progress were counted right at ss and 6 at sf. The scrub read of later work
-corrects such a read.
+drooped by up to 378 mV for a strike on the read cell and 226 mV for one on another cell (ss), and
+5 of the 8 reads in progress were right at ss and 6 at sf. The scrub read of later work corrects
+such a read.
 
 A cell that has never been written can sit with q and qn both low and vl and vr both high, drawing
 crowbar current, until its first write. The macro must be written before its power is judged.
 
-Active power is 0.545 mW at tt, over the 0.5 mW limit, and hold leakage at ff is 47.7 nA a bit,
-over the 5 nA stretch limit. Strikes on the inner nodes vl and vr are not recovered at most
-corners (seu_inner, stretch).
+Hold leakage at ff is 47.7 nA a bit, over the 5 nA stretch limit. Strikes on the inner nodes vl and
+vr are not recovered at most corners (seu_inner, stretch). Read access at ss is 2.75 ns, within
+the limit but above the 2.5 ns that the design aimed at, and the amplifier takes 0.93 ns from sae to
+dout there against its 0.35 ns budget. The drawn slice has about +4 mV of offset of its own before
+trim, which uses part of the trim range; the least margin is 6 codes at ss.
+
+The CI run takes more than the 200 CPU minutes that it must stay within (signoff/pending,
+ci_time). doc/trim_corners.md records the trim characterisation of the amplifier before it lost its
+fixed output load (0.8 um units, 65 fF on each output, an 8 um tail) and was not repeated; the
+offset bench on the extracted slice gives the present steps.
