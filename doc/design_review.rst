@@ -38,9 +38,9 @@ row and in the README's results table, which say whether a figure is schematic o
        not allow.
      - high
      - Budget 25 minutes a corner, time a short run at ss first, aim planted faults at one-run rows.
-     - Run times in the README. In the CI run of a432cb0 a macro run took about 46 CPU minutes a
-       corner on the extracted slices with gear, over the 25-minute budget, and CI took 49.4
-       minutes on 8 cores (342 CPU minutes): the 30-minute aim is not met.
+     - Run times in the README. In the CI run of ffc0836 a macro run took 33 to 38 CPU minutes a
+       corner on the extracted slices with gear, over the 25-minute budget, and CI took 42.5
+       minutes on 8 cores (296 CPU minutes): the 30-minute aim is not met.
    * - R4
      - About 110 ungated controller flip-flops add about 0.39 mW, which the transistor figure does
        not count.
@@ -204,8 +204,8 @@ Review of the first circuit and of the revised plan
      - high
      - Offset bench in one ngspice process a sample with decisions placed from their resolve
        time, ready-edge case in the macro run, faults on short benches.
-     - CPU table in the README: 342 CPU minutes in the CI run of a432cb0, against 200
-       (signoff/pending, ci_time); the offset bench went from about 450 to about 47 CPU minutes.
+     - CPU table in the README: 296 CPU minutes in the CI run of ffc0836, against 200
+       (signoff/pending, ci_time); the offset bench went from about 450 to about 46 CPU minutes.
    * - R21
      - slice_area and controller_area were not on the pending list.
      - low

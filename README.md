@@ -163,23 +163,22 @@ which CI prints.
 
 ## Run time
 
-The CI run of a432cb0 on a clean clone took 49.4 minutes of wall time on 8 cores and 342 CPU
-minutes (user 20,426 s, system 81 s), against the 200 CPU minutes that CI must stay within and the
-30 minutes it aims at (signoff/pending, ci_time). Its benches are those of ffc0836, which only
-corrected the power goal's figure names. Each bench's CPU time (user plus system) below was read
-every 10 to 15 s from its processes during the CI run of ffc0836, so a run shorter than that may
-be missed; the macro's figure is the run's last reading.
+The CI run of ffc0836 on a clean clone took 42.5 minutes of wall time on 8 cores and 296 CPU
+minutes (user 17,711 s, system 76 s), against the 200 CPU minutes that CI must stay within and the
+30 minutes it aims at (signoff/pending, ci_time). Each bench's CPU time (user plus system) was
+read every 10 to 15 s from its processes during that run, so a run shorter than that may be
+missed.
 
 | Bench | Runs | CPU a run | CPU in the CI run |
 |---|---|---|---|
-| macro (gear) | 5 corners | about 46 min | about 230 min |
-| offset | 100 samples | 12 to 60 s, about 28 s on average | about 47 min |
+| macro (gear) | 5 corners | 33.0 to 37.7 min | 178.8 min |
+| offset | 100 samples | 12 to 60 s, about 28 s on average | about 46 min |
 | seu | 5 corners | 5.1 to 5.7 min | 26.9 min |
-| timing | 3 | about 3.3 min | about 10 min |
-| model | tt | about 4 min | about 4 min, and 4 more under its planted fault |
-| sense_memory | 5 corners | about 40 s | about 4 min |
+| timing | 3 | 2.8 to 3.4 min | 9.4 min |
+| model | tt, and again under its planted fault | about 3 min | 5.8 min |
+| sense_memory | 5 corners | 1.0 to 1.4 min | 5.7 min |
 | flow | 1 | about 2 min | about 2 min |
-| logic, reset | 1 each | about 1 s | under a minute, also under the planted fault |
+| logic, reset | 1 each, and logic under its planted fault | about 1 s | under a minute |
 | slice_rw (column slice) | 5 corners, and 5 under the planted fault | 35 to 41 s | about 6 min |
 | rnm, leakage, layout, DRC, LVS, extraction, tests | | | about 10 min |
 
