@@ -98,8 +98,8 @@ cdout7 dout7 0 10f
 * extracted slices stopped with 'timestep too small' at 626 ns at tt. The trapezoidal rule took about
 * a third less time than gear, but with the amplifier's light output nodes it stopped with
 * 'timestep too small' during a decision at sf (686.7 ns), and with xmu=0.45 at 566.6 ns, so
-* the run uses gear, which passed there in 46 CPU minutes against about 30. KLU solves the
-* 12,000 equations faster than the default sparse solver.
+* the run uses gear, which passed there and takes 33 to 38 CPU minutes a corner against about
+* 30. KLU solves the 12,000 equations faster than the default sparse solver.
 .options rshunt=1e12 method=gear reltol=1e-3 xtrtol=4 klu
 .save v(vdd) v(ready) v(ce) v(we) v(xcore.wl3) v(xcore.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31) v(trim32) v(trim33) v(trim34) v(trim35) v(trim36) v(trim37) v(trim38) v(trim39) v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7) i(vcore)
 

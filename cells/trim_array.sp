@@ -2,8 +2,8 @@
 .subckt trim_array outp outn trim0 trim1 trim2 trim3 trim4 vdd vss
 
 * switch gate drivers
-* Each bit has its own pair of inverters. A gate line runs about 60 um to its bit's
-* switches and carries about 15 fF, mostly wire, so every bit gets the same stiff driver:
+* Each bit has its own pair of inverters. A gate line carries 24 to 31 fF of extracted
+* wiring besides its switches' gates, so every bit gets the same stiff driver:
 * the trims must settle within the 0.6 ns between the flip-flops' edge and sae, and the
 * output swing must not move the gates of the switches that are on.
 xinvp0 trimb0 trim0 vdd vdd sg13_lv_pmos w=4u l=0.13u $ the gate lines settle about 0.5 ns after the trim flip-flop switches, at ss and -40 C
@@ -32,9 +32,9 @@ xdrvn4 trimd4 trimb4 vss vss sg13_lv_nmos w=2u l=0.13u
 * diffusion the unit's top node and its only load. A unit moves its channel and
 * junction charge between outp and outn, about 0.6 fF. Capacitors on shared top nodes
 * left the drawn weights far from binary, since each bit's wiring to its capacitor
-* did not scale with the bit. The switch's 5.4 kOhm at ss with the unit's 0.6 fF gives
-* about 3 ps, against an output fall of about 300 ps.
-xswp0_0 outp trimd0 top0_0 vdd sg13_lv_pmos w=0.3u l=0.13u $ on when the bit is clear; the width sets the step, near 3.5 mV at ff on the extracted slice with no fixed output load
+* did not scale with the bit. The switch's 4.5 kOhm at ss with the unit's 0.6 fF gives
+* about 3 ps, far below the output's fall.
+xswp0_0 outp trimd0 top0_0 vdd sg13_lv_pmos w=0.3u l=0.13u $ on when the bit is clear; the width sets the step, 3.14 mV at most at ff over 20 samples on the extracted slice
 xswn0_0 outn trimb0 top0_0 vdd sg13_lv_pmos w=0.3u l=0.13u $ on when the bit is set, so a larger code loads outn
 xswp1_0 outp trimd1 top1_0 vdd sg13_lv_pmos w=0.3u l=0.13u
 xswn1_0 outn trimb1 top1_0 vdd sg13_lv_pmos w=0.3u l=0.13u

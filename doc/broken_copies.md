@@ -19,5 +19,6 @@ planted faults of `signoff/warh12t.toml` and `signoff/column_slice.toml` are pat
 | sense_memory (sense_memory.memory_steps) | The extracted slice at ss with both equalizers removed and the precharge devices of dn and dp cut from 1 to 0.15 um. | sense_memory.tcl by hand with signoff's header for ss, nominal devices, 85 s CPU | 0.299 steps (at most 0.2). With the equalizers removed alone the figure was 0.035, so the 1 um precharge of dn and dp clears most of the last decision by itself. |
 | write_time (timing.write_ns) | The CI's timing deck at ss, 125 C, with the four write-stack devices of the extracted slice cut from 3 to 0.6 um (their junction areas left as drawn). | ngspice by hand, 200 s CPU | The written cell never reaches its new rails, so q_write1 and the measures after it find nothing and the run gives no write time, which fails the row. |
 | wordline_back_to_back (timing.previous_wl_v) | The timing deck of `signoff sim signoff/meisa.toml timing --corner ss` at 125 C (extracted slice, amplifier without fixed output load), with the wordline enable gate of the timing generator taken from the local clock instead of the replica of the register and address path, so wl_en no longer waits for the new address to reach the predecoders. | ngspice by hand, 210 s CPU | previous_wl_v 1.107 V (at most 0.1): the previous word's wordline rises to nearly the full supply at the next access, and that read's split at sae is -845 mV. |
+| ready_edge_wordline (macro.ready_edge_wl_v) | The macro deck of `signoff sim signoff/meisa.toml macro --corner tt` (extracted slice), with the ce register's AND gate taking ce twice instead of ce and ready, so writes asked for before ready reach the core. | ngspice by hand, 32.7 min CPU, then macro_check.tcl on its waves | ready_edge_wl_v 1.217 V (at most 0.1); good_bits stays 256 since the checkerboard overwrites the stray words. |
 
-Not yet shown to fail on a broken circuit: ready_edge_wordline, which moved into the macro run (a macro copy takes about 28 CPU minutes). Its measurement code has tests with known waveforms (tests/test_macro_check.tcl).
+The rows of the model, controller and flow benches were shown to fail on broken copies while they were built: a model without its resolve delay (access error 30.6 %), the planted sae and vote faults, a reset branch that leaves the code register unset (445 unknown outputs), and flow copies with the root buffer undistanced, a 3 ns clock and buffers before a synchroniser's clock (violations 2, negative setup and negative hold slack).

@@ -88,7 +88,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The macro stopped with 'timestep too small' on the extracted slices.** At xtrtol=7 the run at tt stopped at 626 ns, and with 2 um write devices the run at ff stopped at 38.7 ns even at xtrtol=4. xtrtol=4 and the 3 um write driver ran all five corners to the end (CI run of 2026-12-24), at 27 to 29 CPU minutes a corner.
 
-**The macro run stopped at sf.** With the amplifier's fixed output capacitors gone, the trapezoidal rule stopped with 'timestep too small' at 686.7 ns, during a decision, in the CI run of 2026-12-24 (commit 64246cd), and a copy with xmu=0.45 stopped at 566.6 ns. The same deck with gear ran through in 46 CPU minutes against about 30 for the trapezoidal rule, and the macro bench now uses gear.
+**The macro run stopped at sf.** With the amplifier's fixed output capacitors gone, the trapezoidal rule stopped with 'timestep too small' at 686.7 ns, during a decision, in the CI run of 2026-12-24 (commit 64246cd), and a copy with xmu=0.45 stopped at 566.6 ns. The same deck with gear ran through (46 CPU minutes by hand on a shared machine, 33 to 38 a corner in the CI run of ffc0836, against about 30 for the trapezoidal rule), and the macro bench now uses gear.
 
 **Error lines of ngspice went unseen.** The command benches' shared runner looked for `Error` lines with the pattern `\b`, which in a Tcl regular expression is a backspace and not a word boundary, so it never matched and only ngspice's exit code stopped a bad run. The pattern uses `\y` now, and a test runs ngspice on a deck that prints an Error line and exits 0.
 
