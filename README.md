@@ -163,24 +163,22 @@ which CI prints.
 
 ## Run time
 
-The CI run of ffc0836 on a clean clone took 42.5 minutes of wall time on 8 cores and 296 CPU
-minutes (user 17,711 s, system 76 s), against the 200 CPU minutes that CI must stay within and the
-30 minutes it aims at (signoff/pending, ci_time). Each bench's CPU time (user plus system) was
-read every 10 to 15 s from its processes during that run, so a run shorter than that may be
-missed.
+The CI run of 832bd51 on a clean clone (2026-12-24) took 37.8 minutes of wall time on 8 cores and
+252 CPU minutes (user 15,056 s, system 81 s), against the 200 CPU minutes that CI must stay within
+and the 30 minutes it aims at (signoff/pending, ci_time); the run of ffc0836, with the macro on
+gear, took 296. Each bench's CPU time (user plus system) was read every 10 s from its processes
+during the run of 832bd51, so a run shorter than that may be missed.
 
 | Bench | Runs | CPU a run | CPU in the CI run |
 |---|---|---|---|
-| macro (gear) | 5 corners | 33.0 to 37.7 min | 178.8 min |
-| offset | 100 samples | 12 to 60 s, about 28 s on average | about 46 min |
-| seu | 5 corners | 5.1 to 5.7 min | 26.9 min |
-| timing | 3 | 2.8 to 3.4 min | 9.4 min |
-| model | tt, and again under its planted fault | about 3 min | 5.8 min |
-| sense_memory | 5 corners | 1.0 to 1.4 min | 5.7 min |
-| flow | 1 | about 2 min | about 2 min |
-| logic, reset | 1 each, and logic under its planted fault | about 1 s | under a minute |
-| slice_rw (column slice) | 5 corners, and 5 under the planted fault | 35 to 41 s | about 6 min |
-| rnm, leakage, layout, DRC, LVS, extraction, tests | | | about 10 min |
+| macro (trapezoidal rule, xtrtol=7) | 5 corners | 23.6 to 25.2 min | 120.9 min |
+| offset | 100 samples | about 32 s on average | 53.5 min |
+| seu | 5 corners | 5 to 6 min | 27.8 min |
+| timing | 3 | 3 to 4 min | 11.2 min |
+| sense_memory | 5 corners | 1.4 to 1.6 min | 7.4 min |
+| model | tt, and again under its planted fault | about 3 min | about 6 min |
+| slice_rw (column slice) | 5 corners, and 5 under the planted fault | about 18 s | 2.5 min |
+| flow, logic, reset, rnm, leakage, layout, DRC, LVS, extraction, tests | | | about 23 min |
 
 The power bench is not part of CI, since no row reads it; it took 3.4 CPU minutes at tt.
 `make crossings` took 23.2 CPU minutes and `make trim-corners` 84 CPU minutes (57 minutes of wall
