@@ -90,7 +90,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The macro run stopped at sf.** With the amplifier's fixed output capacitors gone, the trapezoidal rule stopped with 'timestep too small' at 686.7 ns, during a decision, in the CI run of 2026-12-24 (commit 64246cd), and a copy with xmu=0.45 stopped at 566.6 ns. The same deck with gear ran through (46 CPU minutes by hand on a shared machine, 33 to 38 a corner in the CI run of ffc0836, against about 30 for the trapezoidal rule), and the macro bench now uses gear.
 
-**CI took 296 CPU minutes against 200.** The macro bench took 179 of them on gear at xtrtol=4. Hand runs of its generated decks on 2026-12-24, with `rusage`, found the cause and three ways tried to cut it. Matrix load, that is the PSP models' evaluation, takes 92 % of the time, about 28 ms a Newton iteration for the macro's 3,400 transistors (8 us a transistor, four times the plan's estimate), and the run needs 4 to 5 iterations a time point and about 100 time points a cycle. (1) Tolerances on the first 200 ns at tt: xtrtol=7 took 16 % fewer iterations than 4, xtrtol=12 25 %, trap at xtrtol=7 35 %; abstol 1e-10, vntol 1e-5 and itl4 of 5 to 20 changed nothing, and chgtol 1e-13 stopped with 'timestep too small' at 96.7 ns. Removing the slice's 16 shorted dummy transistors, on a copy only, saved 6 %. (2) Whole runs: gear at xtrtol=7 took 33 CPU minutes at tt and at sf, gear at xtrtol=12 29 minutes at tt and stopped at sf at 806 ns, and trap at xtrtol=7 25 minutes at tt and at sf, with all codes 13 and active power 0.478 mW at tt (0.474 mW on gear at xtrtol=4). The macro bench now uses trap at xtrtol=7. (3) The offset bench: a decision is an operating point of about 85 iterations and a transient of 205 time points and 645 iterations, and a sample takes about 23 decisions, 9 of them at codes 15 and 16 for the untrimmed offset; no cut was found that keeps every figure measured. In the CI run of 832bd51 the macro took 23.6 to 25.2 CPU minutes a corner, 121 in all, and CI 252 CPU minutes against 296, still above 200 (signoff/pending, ci_time).
+**CI took 296 CPU minutes against 200.** The macro bench took 179 of them on gear at xtrtol=4. Hand runs of its generated decks on 2026-12-24, with `rusage`, found the cause and three ways tried to cut it. Matrix load, that is the PSP models' evaluation, takes 92 % of the time, about 28 ms a Newton iteration for the macro's 3,400 transistors (8 us a transistor, four times the plan's estimate), and the run needs 4 to 5 iterations a time point and about 100 time points a cycle. (1) Tolerances on the first 200 ns at tt: xtrtol=7 took 16 % fewer iterations than 4, xtrtol=12 25 %, trap at xtrtol=7 35 %; abstol 1e-10, vntol 1e-5 and itl4 of 5 to 20 changed nothing, and chgtol 1e-13 stopped with 'timestep too small' at 96.7 ns. Removing the slice's 16 shorted dummy transistors, on a copy only, saved 6 %. (2) Whole runs: gear at xtrtol=7 took 33 CPU minutes at tt and at sf, gear at xtrtol=12 29 minutes at tt and stopped at sf at 806 ns, and trap at xtrtol=7 25 minutes at tt and at sf, with all codes 13 and active power 0.478 mW at tt (0.474 mW on gear at xtrtol=4). The macro bench now uses trap at xtrtol=7. Its highest bitline peak agreed with gear's at tt and sf (0.044 to 0.045 V above vdd on trap against 0.047 to 0.049 V on gear at xtrtol=7, read from the waves of those runs); trap puts 0.10 V of overshoot on the bench's we buffer output where gear puts 0.02 to 0.05 V; at ff, in the CI run of 832bd51, bl1 rose smoothly to 1.55 V, 0.23 V above vdd, at 900.9 ns after the falling edge, which has not been compared with a gear run at ff. (3) The offset bench: a decision is an operating point of about 85 iterations and a transient of 205 time points and 645 iterations, and a sample takes about 23 decisions, 9 of them at codes 15 and 16 for the untrimmed offset; no cut was found that keeps every figure measured. In the CI run of 832bd51 the macro took 23.6 to 25.2 CPU minutes a corner, 121 in all, and CI 252 CPU minutes against 296, still above 200 (signoff/pending, ci_time).
 
 **Error lines of ngspice went unseen.** The command benches' shared runner looked for `Error` lines with the pattern `\b`, which in a Tcl regular expression is a backspace and not a word boundary, so it never matched and only ngspice's exit code stopped a bad run. The pattern uses `\y` now, and a test runs ngspice on a deck that prints an Error line and exits 0.
 
