@@ -243,6 +243,8 @@ the limit but above the 2.5 ns that the design aimed at, and the amplifier takes
 dout there against its 0.35 ns budget. The drawn slice has about +4 mV of offset of its own before
 trim, which uses part of the trim range; the least margin is 6 codes at ss.
 
+The offset trim is an array of PMOS switch units, not the cap_cmim array that the specification names, and is listed in signoff/pending (trim_cap_cmim).
+
 The CI run takes more than the 200 CPU minutes that it must stay within (signoff/pending,
 ci_time). doc/trim_corners.md records the trim characterisation of the amplifier before it lost its
 fixed output load (0.8 um units, 65 fF on each output, an 8 um tail) and was not repeated; the

@@ -282,4 +282,5 @@ latch and every bias is a rail, so no stability or start-up figure applies.
 - Only the column slice and the bitcell are drawn, and their extraction is capacitance only. The
   decoder, wordline drivers, timing generator and input registers are schematic with estimated
   wire loads, and the 14 further cells of each column are the extracted bitcell.
+- The offset trim is an array of PMOS switch units, not the cap_cmim array that the specification names, and is listed in signoff/pending (trim_cap_cmim).
 - The model's parameters come from runs without mismatch at tt, where the model bench runs in CI.
