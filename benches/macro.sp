@@ -94,14 +94,12 @@ cdout6 dout6 0 10f
 cdout7 dout7 0 10f
 
 * ngspice cuts the truncation tolerance trtol from 7 to 1 in any circuit with XSPICE devices, which
-* takes far more time points for the same levels, so xtrtol restores ngspice's own 7. With it
-* the trapezoidal rule ran all five corners in 23.6 to 25.2 CPU minutes a corner (CI run of
-* 832bd51), where gear took 33 at tt and sf at xtrtol=7, and gear at xtrtol=12 stopped at sf with
-* 'timestep too small' at 806 ns; trap at xtrtol=4 had stopped at sf at 686.7 ns (hand runs of
-* the generated decks, doc/failures.md). Active power at tt is 0.478 mW on trap against 0.474 mW
-* on gear at xtrtol=4. Nearly all of the time is the PSP models' evaluation, about 28 ms a Newton
-* iteration; KLU keeps the solve of the 12,000 equations under 1 % of it.
-.options rshunt=1e12 method=trap reltol=1e-3 xtrtol=7 klu
+* takes far more time points for the same levels, so xtrtol sets it back up. With the cap_cmim trim
+* the trapezoidal rule at xtrtol=7 stopped with 'timestep too small' at tt, ss and fs, and at
+* xtrtol=4 it ran all five corners (doc/failures.md). Nearly all of the time is the PSP models'
+* evaluation, about 28 ms a Newton iteration; KLU keeps the solve of the 12,000 equations under
+* 1 % of it.
+.options rshunt=1e12 method=trap reltol=1e-3 xtrtol=4 klu
 .save v(vdd) v(ready) v(ce) v(we) v(xcore.wl3) v(xcore.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31) v(trim32) v(trim33) v(trim34) v(trim35) v(trim36) v(trim37) v(trim38) v(trim39) v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7) i(vcore)
 
 .control

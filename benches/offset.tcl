@@ -166,11 +166,9 @@ proc offset::outputs {separator} {
 }
 
 # Initial conditions for the operating point: the sixteen cells hold a
-# checkerboard, the SR latch holds blb and the inner plates of the trim's series
-# capacitors sit at vdd, where their bleeders hold them. Those plates have only
-# leakage to define them, and at -40 C the operating point without this found no
-# solution in 17 of 20 samples at ss. A plate that the netlist does not name (a
-# trim without series capacitors, or an unlabelled net of a layout) is left out.
+# checkerboard, the SR latch holds blb and the middle plates of the trim's stacks
+# sit at vdd, where their precharge devices hold them while sae is low. A plate
+# that the netlist does not name (an unlabelled net of a layout) is left out.
 proc offset::initial {vdd separator netlist} {
     set nodes {}
     for {set cell 0} {$cell < 16} {incr cell} {
@@ -181,7 +179,7 @@ proc offset::initial {vdd separator netlist} {
         }
     }
     lappend nodes "v(sa_out)=0" "v([offset::inner $separator xsense.hold])=$vdd"
-    foreach plate {mid0_0 mid0_1 mid0_2 mid1_0} {
+    foreach plate {mid0 mid1 mid2 mid3 mid4} {
         set name [expr {$separator eq "." ? $plate : "xsense_xtrim_$plate"}]
         if {[regexp -- "\\m$name\\M" $netlist]} {
             lappend nodes "v([offset::inner $separator xsense.xtrim.$plate])=$vdd"
@@ -410,7 +408,10 @@ proc offset::time_trims {} {
 
 # The controller's search: from 10000, for each bit from the MSB one decision
 # at zero split with the trial bit set, the bit kept when the decision favours bl.
-# Its decisions give the release split.
+# Its first decision, on the code that reset left, gives the release split. The
+# later ones are left out of it: their trims move just before release, and the
+# switches' charge, coupled through the input pair, moves the bitlines by a few
+# tenths of a millivolt that depend on the code.
 proc offset::search {} {
     variable released
     variable searched
@@ -419,7 +420,9 @@ proc offset::search {} {
     set visited {}
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         set result [offset::decide $code $previous 0]
-        lappend released [dict get $result split]
+        if {$code == $previous} {
+            lappend released [dict get $result split]
+        }
         dict set searched $code $result
         set favours_bl [dict get $result decision]
         lappend visited $code $favours_bl

@@ -31,8 +31,8 @@ set gain 1.9e-3
 # The split at the bitlines that a read gives when sae rises, for the energy figure
 set read_split_mv 200
 
-# Unit switch and the charge it moves, for the switch time constant
-set unit_fF 1.9
+# Bit 0's switch and its unit, the kit's smallest cap_cmim, for the switch time constant
+set unit_fF 2.15
 
 proc corner {name} {
     foreach row $::corners {
@@ -45,9 +45,8 @@ proc corner {name} {
 
 # The amplifier alone on its own supply, with 40 fF bitlines released from a
 # PMOS precharge, a split coupled in after release and sa_out loaded as in the
-# macro. The sources that a search changes start at zero. The inner plates of
-# the trim's series capacitors start at vdd, where their bleeders hold them;
-# with leakage alone to define them the operating point fails at -40 C.
+# macro. The sources that a search changes start at zero. The trim's middle node
+# starts at vdd, where its precharge device holds it while sae is low.
 proc deck {row seed} {
     lassign $row name process cap vdd temp
     set suffix [expr {$seed eq "" ? "" : "_mismatch"}]
@@ -109,8 +108,8 @@ xdout dout sa_out vdd 0 sg13g2_buf_2
 xctl ctl sa_out vdd 0 sg13g2_buf_1
 cdout dout 0 10f
 
-* unit trim switch on its own, for its resistance
-xunit unit_d 0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+* bit 0's trim switch on its own, for its resistance
+xunit unit_d 0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 vunit unit_d 0 {vdd - 0.01}
 .end
 }
@@ -373,11 +372,11 @@ proc report {lines started command seconds} {
     set out [open [file join $::project doc trim_corners.md] w]
     puts $out "# Sense amplifier trim at the corners
 
-The trim array hangs on the StrongARM output nodes. Bit i repeats one unit 2^i times: two PMOS switches (0.3/0.13 um) in series from outp to outn, whose shared diffusion is the unit's own node, so code k leaves (2k - 31) units of imbalance and a larger code favours blb. A unit moves about 0.6 fF of channel and junction charge from one output to the other, and no wire or capacitor on a shared node breaks the binary weights in the layout. The first stage's gain, set by 30 fF on each integrating node and a 5 um tail, divides it into the step; the outputs carry no fixed capacitor, only the latch's devices and, on the drawn slice, its wiring.
+The trim array hangs on the StrongARM's integrating nodes dn and dp. Bit i has 2^i units, each the kit's smallest legal cap_cmim, whose bottom plates a pair of PMOS switches puts on dn when the bit is set and on dp when it is clear. Every top plate sits on one middle node, which ten more units take to vss, so the charge that a side draws through its units is scaled by 10 / 41; code k leaves (2k - 31) units of imbalance and a larger code favours blb. The switches scale with their bits from 0.15 um for bit 0. Nothing else loads dn and dp but the amplifier's own devices and, on the drawn slice, its wiring.
 
 We simulated the amplifier alone on its own supply, with 40 fF bitlines released from a PMOS precharge, a split coupled in before sae rises and sa_out loaded by a kit sg13g2_buf_2 driving 10 fF and a sg13g2_buf_1. The offset is the bitline split, sampled as sae starts to rise, at which the decision flips (positive when bl must be above blb), found by bisection to about 0.1 mV in one ngspice process a corner and sample. Each step is the offset change from one code to the next, and it must be positive.
 
-These results come from `$command` (schematic, plain ngspice with the kit's corner libraries), started $started and taking [expr {$seconds / 60}] min of wall time on $::workers ngspice processes. The amplifier here carries no wiring. On the drawn slice about 37 fF of extracted wiring loads each output and 12 fF joins the two, and the offset bench on the extracted slice finds smaller steps than these, so the step bound below is judged there (offset rows at five corners), not here.
+These results come from `$command` (schematic, plain ngspice with the kit's corner libraries), started $started and taking [expr {$seconds / 60}] min of wall time on $::workers ngspice processes. The amplifier here carries no wiring. On the drawn slice about 44 fF of extracted wiring loads each of dn and dp, 14 fF of it between the two, and the offset bench on the extracted slice finds smaller steps than these, so the step bound below is judged there (offset rows at five corners), not here.
 
 ## Nominal devices
 
@@ -390,7 +389,7 @@ These results come from `$command` (schematic, plain ngspice with the kit's corn
     puts $out "
 ## Speed, energy and switch time constant
 
-The resolve time runs from sae at half supply to sa_out, and to outn, at half supply, with the split 10 mV beyond the offset at that code, so bl wins. At code 31 all 31 units load outn. The output fall is outn from 90 to 10 % of the supply in the same run. The switch time constant is the unit switch's resistance, with its gate at 0 and both ends near vdd, times the 1.9 fF unit. The energy is the charge from the amplifier's own supply over one decision at a $::read_split_mv mV split and the precharge after it, times the supply, with the leakage over the same time taken off.
+The resolve time runs from sae at half supply to sa_out, and to outn, at half supply, with the split 10 mV beyond the offset at that code, so bl wins. At code 31 all 31 units load dn. The output fall is outn from 90 to 10 % of the supply in the same run. The switch time constant is bit 0's switch resistance, with its gate at 0 and both ends near vdd, times one 2.15 fF unit, which bounds the time constant of every bit since the switches scale with their units. The energy is the charge from the amplifier's own supply over one decision at a $::read_split_mv mV split and the precharge after it, times the supply, with the leakage over the same time taken off.
 
 | Corner | Resolve to sa_out at 15 (ps) | at 31 (ps) | Resolve to outn at 15 (ps) | Output fall (ps) | Switch time constant (ps) | Energy a read (pJ) |
 |---|---|---|---|---|---|---|"

@@ -9,7 +9,7 @@ xinn dn bl tail vss sg13_lv_nmos w=40u l=0.13u ng=16 $ W L = 5.2 um2, the pair's
 xinp dp blb tail vss sg13_lv_nmos w=40u l=0.13u ng=16
 
 * cross-coupled latch
-xlnn outn outp dn vss sg13_lv_nmos w=16u l=0.13u ng=4 $ regenerates the output nodes, about 100 fF with the drawn wiring
+xlnn outn outp dn vss sg13_lv_nmos w=16u l=0.13u ng=4 $ regenerates the output nodes, each with about 23 fF of drawn wiring
 xlnp outp outn dp vss sg13_lv_nmos w=16u l=0.13u ng=4
 xlpn outn outp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ restores the losing node; wider only adds output load
 xlpp outp outn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
@@ -24,15 +24,10 @@ xpredn dn sae vdd vdd sg13_lv_pmos w=1u l=0.13u $ 60 fF back to vdd within 1 ns 
 xpredp dp sae vdd vdd sg13_lv_pmos w=1u l=0.13u
 xeqd dn sae dp vdd sg13_lv_pmos w=1u l=0.13u $ same for the integrating nodes
 
-* integrating node capacitance
-xcdn dn vss cap_cmim w=4.43u l=4.43u $ 30 fF lengthens the input pair's integration, which divides the trim step; both nodes fall to 0 V every read, 2.9 fJ a read for each fF on the pair
-xcdp dp vss cap_cmim w=4.43u l=4.43u
-
-* No fixed output load: the drawn slice's wiring and the latch's own devices load each output,
-* and the trim unit is sized against that load for the step.
-
-* offset trim on the output nodes
-xtrim outp outn trim0 trim1 trim2 trim3 trim4 vdd vss trim_array
+* offset trim on the integrating nodes
+* The trim's units and the drawn wiring are the integrating capacitance; a fixed capacitor
+* would cost 2.9 fJ a read for each fF on the pair.
+xtrim dn dp trim0 trim1 trim2 trim3 trim4 sae vdd vss trim_array
 
 * output buffers
 * An inverter on each latch node keeps the SR latch's state off the latch, so the

@@ -1,12 +1,11 @@
-* 5-bit binary-weighted trim capacitance on the latch output nodes
-.subckt trim_array outp outn trim0 trim1 trim2 trim3 trim4 vdd vss
+* 5-bit binary-weighted cap_cmim trim on the integrating nodes
+.subckt trim_array dn dp trim0 trim1 trim2 trim3 trim4 sae vdd vss
 
 * switch gate drivers
-* Each bit has its own pair of inverters. A gate line carries 24 to 31 fF of extracted
-* wiring besides its switches' gates, so every bit gets the same stiff driver:
-* the trims must settle within the 0.6 ns between the flip-flops' edge and sae, and the
-* output swing must not move the gates of the switches that are on.
-xinvp0 trimb0 trim0 vdd vdd sg13_lv_pmos w=4u l=0.13u $ the gate lines settle about 0.5 ns after the trim flip-flop switches, at ss and -40 C
+* Each bit has its own pair of inverters. The gate lines run from the drivers beside the
+* output latch down to the switch row, so they are mostly wire; the trims must settle
+* within the 0.6 ns between the flip-flops' edge and sae.
+xinvp0 trimb0 trim0 vdd vdd sg13_lv_pmos w=4u l=0.13u $ the gate lines settle well before sae after the trim flip-flop switches
 xinvn0 trimb0 trim0 vss vss sg13_lv_nmos w=2u l=0.13u
 xdrvp0 trimd0 trimb0 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xdrvn0 trimd0 trimb0 vss vss sg13_lv_nmos w=2u l=0.13u
@@ -27,73 +26,70 @@ xinvn4 trimb4 trim4 vss vss sg13_lv_nmos w=2u l=0.13u
 xdrvp4 trimd4 trimb4 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xdrvn4 trimd4 trimb4 vss vss sg13_lv_nmos w=2u l=0.13u
 
-* trim units
-* Bit k repeats one unit 2^k times: a switch to each side in series, their shared
-* diffusion the unit's top node and its only load. A unit moves its channel and
-* junction charge between outp and outn, about 0.6 fF. Capacitors on shared top nodes
-* left the drawn weights far from binary, since each bit's wiring to its capacitor
-* did not scale with the bit. The switch's 4.5 kOhm at ss with the unit's 0.6 fF gives
-* about 3 ps, far below the output's fall.
-xswp0_0 outp trimd0 top0_0 vdd sg13_lv_pmos w=0.3u l=0.13u $ on when the bit is clear; the width sets the step, 3.14 mV at most at ff over 20 samples on the extracted slice
-xswn0_0 outn trimb0 top0_0 vdd sg13_lv_pmos w=0.3u l=0.13u $ on when the bit is set, so a larger code loads outn
-xswp1_0 outp trimd1 top1_0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn1_0 outn trimb1 top1_0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp1_1 outp trimd1 top1_1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn1_1 outn trimb1 top1_1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp2_0 outp trimd2 top2_0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn2_0 outn trimb2 top2_0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp2_1 outp trimd2 top2_1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn2_1 outn trimb2 top2_1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp2_2 outp trimd2 top2_2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn2_2 outn trimb2 top2_2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp2_3 outp trimd2 top2_3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn2_3 outn trimb2 top2_3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp3_0 outp trimd3 top3_0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn3_0 outn trimb3 top3_0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp3_1 outp trimd3 top3_1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn3_1 outn trimb3 top3_1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp3_2 outp trimd3 top3_2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn3_2 outn trimb3 top3_2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp3_3 outp trimd3 top3_3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn3_3 outn trimb3 top3_3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp3_4 outp trimd3 top3_4 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn3_4 outn trimb3 top3_4 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp3_5 outp trimd3 top3_5 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn3_5 outn trimb3 top3_5 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp3_6 outp trimd3 top3_6 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn3_6 outn trimb3 top3_6 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp3_7 outp trimd3 top3_7 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn3_7 outn trimb3 top3_7 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp4_0 outp trimd4 top4_0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn4_0 outn trimb4 top4_0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp4_1 outp trimd4 top4_1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn4_1 outn trimb4 top4_1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp4_2 outp trimd4 top4_2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn4_2 outn trimb4 top4_2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp4_3 outp trimd4 top4_3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn4_3 outn trimb4 top4_3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp4_4 outp trimd4 top4_4 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn4_4 outn trimb4 top4_4 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp4_5 outp trimd4 top4_5 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn4_5 outn trimb4 top4_5 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp4_6 outp trimd4 top4_6 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn4_6 outn trimb4 top4_6 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp4_7 outp trimd4 top4_7 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn4_7 outn trimb4 top4_7 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp4_8 outp trimd4 top4_8 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn4_8 outn trimb4 top4_8 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp4_9 outp trimd4 top4_9 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn4_9 outn trimb4 top4_9 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp4_10 outp trimd4 top4_10 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn4_10 outn trimb4 top4_10 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp4_11 outp trimd4 top4_11 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn4_11 outn trimb4 top4_11 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp4_12 outp trimd4 top4_12 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn4_12 outn trimb4 top4_12 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp4_13 outp trimd4 top4_13 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn4_13 outn trimb4 top4_13 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp4_14 outp trimd4 top4_14 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn4_14 outn trimb4 top4_14 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswp4_15 outp trimd4 top4_15 vdd sg13_lv_pmos w=0.3u l=0.13u
-xswn4_15 outn trimb4 top4_15 vdd sg13_lv_pmos w=0.3u l=0.13u
+* switches
+* Bit k puts its 2^k units on dn when it is set and on dp when it is clear, so code k leaves
+* (2k - 31) units of imbalance and a larger code favours blb. A switch carries part of its
+* bit's weight in its own channel and junctions, so both scale with the bit from 0.15 um.
+xswn0 dn trimb0 top0 vdd sg13_lv_pmos w=0.15u l=0.13u $ PMOS, since dn and dp start at vdd and the decision forms while they are high
+xswp0 dp trimd0 top0 vdd sg13_lv_pmos w=0.15u l=0.13u
+xswn1 dn trimb1 top1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswp1 dp trimd1 top1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xswn2 dn trimb2 top2 vdd sg13_lv_pmos w=0.6u l=0.13u
+xswp2 dp trimd2 top2 vdd sg13_lv_pmos w=0.6u l=0.13u
+xswn3 dn trimb3 top3 vdd sg13_lv_pmos w=1.2u l=0.13u
+xswp3 dp trimd3 top3 vdd sg13_lv_pmos w=1.2u l=0.13u
+xswn4 dn trimb4 top4 vdd sg13_lv_pmos w=2.4u l=0.13u
+xswp4 dp trimd4 top4 vdd sg13_lv_pmos w=2.4u l=0.13u
+
+* units
+* Every unit is the kit's smallest legal cap_cmim, its top plate on the shared node mid,
+* which the divider units take to vss. The two sides always hold 31 units between them, so
+* a side that falls draws charge through its units scaled by 10 / 41, and a code step moves
+* about 1 fF. One unit a side without the divider stepped over 5.8 mV at ff.
+xcb0_0 mid top0 cap_cmim w=1.145u l=1.145u
+xcb1_0 mid top1 cap_cmim w=1.145u l=1.145u
+xcb1_1 mid top1 cap_cmim w=1.145u l=1.145u
+xcb2_0 mid top2 cap_cmim w=1.145u l=1.145u
+xcb2_1 mid top2 cap_cmim w=1.145u l=1.145u
+xcb2_2 mid top2 cap_cmim w=1.145u l=1.145u
+xcb2_3 mid top2 cap_cmim w=1.145u l=1.145u
+xcb3_0 mid top3 cap_cmim w=1.145u l=1.145u
+xcb3_1 mid top3 cap_cmim w=1.145u l=1.145u
+xcb3_2 mid top3 cap_cmim w=1.145u l=1.145u
+xcb3_3 mid top3 cap_cmim w=1.145u l=1.145u
+xcb3_4 mid top3 cap_cmim w=1.145u l=1.145u
+xcb3_5 mid top3 cap_cmim w=1.145u l=1.145u
+xcb3_6 mid top3 cap_cmim w=1.145u l=1.145u
+xcb3_7 mid top3 cap_cmim w=1.145u l=1.145u
+xcb4_0 mid top4 cap_cmim w=1.145u l=1.145u
+xcb4_1 mid top4 cap_cmim w=1.145u l=1.145u
+xcb4_2 mid top4 cap_cmim w=1.145u l=1.145u
+xcb4_3 mid top4 cap_cmim w=1.145u l=1.145u
+xcb4_4 mid top4 cap_cmim w=1.145u l=1.145u
+xcb4_5 mid top4 cap_cmim w=1.145u l=1.145u
+xcb4_6 mid top4 cap_cmim w=1.145u l=1.145u
+xcb4_7 mid top4 cap_cmim w=1.145u l=1.145u
+xcb4_8 mid top4 cap_cmim w=1.145u l=1.145u
+xcb4_9 mid top4 cap_cmim w=1.145u l=1.145u
+xcb4_10 mid top4 cap_cmim w=1.145u l=1.145u
+xcb4_11 mid top4 cap_cmim w=1.145u l=1.145u
+xcb4_12 mid top4 cap_cmim w=1.145u l=1.145u
+xcb4_13 mid top4 cap_cmim w=1.145u l=1.145u
+xcb4_14 mid top4 cap_cmim w=1.145u l=1.145u
+xcb4_15 mid top4 cap_cmim w=1.145u l=1.145u
+
+* divider units
+xcm0 mid vss cap_cmim w=1.145u l=1.145u
+xcm1 mid vss cap_cmim w=1.145u l=1.145u
+xcm2 mid vss cap_cmim w=1.145u l=1.145u
+xcm3 mid vss cap_cmim w=1.145u l=1.145u
+xcm4 mid vss cap_cmim w=1.145u l=1.145u
+xcm5 mid vss cap_cmim w=1.145u l=1.145u
+xcm6 mid vss cap_cmim w=1.145u l=1.145u
+xcm7 mid vss cap_cmim w=1.145u l=1.145u
+xcm8 mid vss cap_cmim w=1.145u l=1.145u
+xcm9 mid vss cap_cmim w=1.145u l=1.145u
+
+* middle node precharge
+xrst mid sae vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ holds mid at vdd with dn and dp while sae is low, about 100 fF back within 1 ns at ss
 .ends trim_array

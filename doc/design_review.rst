@@ -79,9 +79,8 @@ row and in the README's results table, which say whether a figure is schematic o
      - A 1.14 um cap_cmim square is under the MIM.f area, and 31 units load each latch output
        with about 50 fF.
      - low
-     - The trim no longer uses cap_cmim units: a unit is two 0.3/0.13 um switches in series,
-       about 0.6 fF, drawn without wiring of its own. The amplifier's integrating capacitors are
-       cap_cmim well above MIM.f, and its outputs carry no fixed capacitor.
+     - A unit is a 1.145 um square (1.31 um2), and the units sit on the integrating nodes dn and
+       dp rather than the latch outputs (R32).
      - DRC of the drawn column slice (signoff/column_slice.toml), passed. The resolve time is
        printed in doc/trim_corners.md (schematic).
    * - R10
@@ -278,4 +277,8 @@ Review of the first circuit and of the revised plan
        sense_memory shows no memory; the controller is calibrated on transistors in the macro at
        every corner.
      - offset bench; CPU table in the README.
-
+   * - R32
+     - The trim was switch diffusion, not cap_cmim.
+     - high
+     - 31 cap_cmim units moved between dn and dp by scaled switches, scaled by a shared divider.
+     - offset, sense_memory and macro at five corners; slice DRC, LVS.

@@ -7,12 +7,11 @@ proc column_slice::draw {} {
 
     # trim array at the bottom, the sense amplifier above with its capacitors on the right, the
     # output latch and the precharge above that
-    set trim [trim_array::draw 0 0 37.5]
+    set trim [trim_array::draw 0 0 27.0 34.5]
     lassign [dict get $trim box] - - - trimtop
     set sa [sense_amp::draw_core 14.0 [expr {$trimtop + 1.2}]]
     set tracks [dict get $sa tracks]
-    lassign [dict get $sa box] - - saright satop
-    set caps [sense_amp::draw_caps [expr {$saright + 1.4}] [expr {$trimtop + 1.2}] {xcdn dn 1.3 xcdp dp 1.3}]
+    lassign [dict get $sa box] - sabottom saright satop
     set y [expr {$satop + 1.0}]
     set pw [precharge_write::draw 0 $y]
     set logic [sense_amp::draw_logic 12.0 $y]
@@ -35,6 +34,8 @@ proc column_slice::draw {} {
         draw::via 3 $x [dict get $tracks $net] h
     }
 
+    set lines [concat [dict get $trim lines] [dict get $sa lines]]
+
     # latch outputs up to the output buffers
     set xend [dict get $sa xend]
     foreach net {outn outp} x [list [expr {$xend - 0.8}] [expr {$xend - 0.2}]] {
@@ -45,64 +46,42 @@ proc column_slice::draw {} {
         draw::via 3 $x $to h
     }
 
-    # latch outputs down to the trim switches, their tracks drawn on to the drop
-    foreach net {outn outp} x [list [expr {$xend + 0.3}] [expr {$xend + 0.9}]] {
+    # switch gate drivers beside the output latch, above the amplifier's tracks, which the
+    # latch outputs leave on Metal4 beneath them, and their supplies from the trim array's vss
+    # plate and the output latch's vdd rail. dn, dp, sae and the gate lines go down to the
+    # trim array on Metal4 right of the amplifier, clear of the vss line at ix0 - 0.4.
+    set ix0 [expr {$lx1 + 1.5}]
+    set inverters [trim_array::draw_drivers $ix0 [expr {$satop + 1.0}]]
+    set x [expr {$xend + 0.3}]
+    foreach net {dn dp sae} {
+        if {abs($x - ($ix0 - 0.4)) < 0.45} {
+            set x [expr {$x + 0.5}]
+        }
         set from [dict get $tracks $net]
         set to [dict get $trim tracks $net]
         draw::wire m3 0.2 $xend $from [expr {$x + 0.1}] $from
         draw::via 3 $x $from h
         draw::wire m4 0.2 $x $from $x $to
         draw::via 3 $x $to h
-    }
-
-    # capacitor top plates down to their tracks
-    dict for {net point} [dict get $caps points] {
-        lassign $point x y
-        set ty [dict get $tracks $net]
-        draw::wire m4 0.2 $x $y $x $ty
-        draw::via 3 $x $ty h
-        draw::wire m3 0.2 [dict get $sa xend] $ty $x $ty
-    }
-
-    # bottom plates joined and taken down to the vss rail
-    set plates [dict get $caps plates]
-    lassign [lindex $plates 0] ax1 ay1 ax2 ay2
-    lassign [lindex $plates 1] bx1 by1 bx2 by2
-    draw::rect m5 $ax1 [expr {$ay1 - 0.6}] $bx2 [expr {$ay1 + 1.0}]
-    set vss [dict get $sa vss]
-    draw::rect m1 [dict get $sa xend] [expr {$vss - 0.2}] [expr {$bx2 - 0.5}] [expr {$vss + 0.2}]
-    foreach x [list [expr {$bx2 - 1.5}] [expr {$bx2 - 0.9}]] {
-        draw::stack 1 5 $x $vss
-    }
-    foreach layer {m2 m3 m4} {
-        draw::rect $layer [expr {$bx2 - 1.7}] [expr {$vss - 0.15}] [expr {$bx2 - 0.7}] [expr {$vss + 0.15}]
-    }
-
-    # switch gate drivers beside the output latch, above the amplifier's tracks, which the
-    # latch outputs leave on Metal4 beneath them; their lines down to the switches, and their
-    # supplies from the capacitors' vss plate and the output latch's vdd rail
-    set ix0 [expr {$lx1 + 1.5}]
-    set inverters [trim_array::draw_drivers $ix0 [expr {max($ay2 + 1.5, $satop + 1.0)}]]
-    set lines [concat [dict get $trim lines] [dict get $sa lines]]
-    set x [expr {$ix0 + 0.6}]
-    dict for {net point} [dict get $caps points] {
-        if {[lindex $point 0] < $ix0 + 9.0} {
-            set x [expr {max($x, [lindex $point 0] + 0.9)}]
-        }
+        lappend lines [list m4 $x [expr {min($from, $to)}] [expr {max($from, $to)}] $net]
+        set x [expr {$x + 0.5}]
     }
     dict for {net y} [dict get $inverters tracks] {
         if {[string match trim? $net]} {
             continue
+        }
+        if {abs($x - ($ix0 - 0.4)) < 0.45} {
+            set x [expr {$x + 0.5}]
         }
         set ty [dict get $trim tracks $net]
         draw::via 3 $x $y h
         draw::wire m4 0.2 $x $y $x $ty
         draw::via 3 $x $ty h
         lappend lines [list m4 $x $ty $y $net]
-        set x [expr {$x + 0.6}]
+        set x [expr {$x + 0.5}]
     }
-    foreach net {outn outp} x [list [expr {$xend + 0.3}] [expr {$xend + 0.9}]] {
-        lappend lines [list m4 $x [dict get $trim tracks $net] [dict get $tracks $net] $net]
+    if {$x > [dict get $trim xend] - 0.3} {
+        error "the trim array's tracks end at [dict get $trim xend], short of the lines down to them"
     }
     foreach net {outn outp} x [list [expr {$xend - 0.8}] [expr {$xend - 0.2}]] {
         lappend lines [list m4 $x [dict get $tracks $net] [dict get $logic tracks $net] $net]
@@ -113,8 +92,13 @@ proc column_slice::draw {} {
     draw::overlaps $lines
     set ivss [dict get $inverters vss]
     draw::rect m1 [expr {$ix0 - 0.8}] [expr {$ivss - 0.2}] [expr {$ix0 + 0.2}] [expr {$ivss + 0.2}]
-    draw::rect m5 [expr {$ix0 - 0.9}] [expr {$ay2 - 1.5}] [expr {$ix0 + 0.1}] [expr {$ivss + 0.2}]
-    draw::rect m5 [expr {$ix0 - 0.9}] [expr {$ay2 - 1.5}] [expr {$ax1 + 1.0}] [expr {$ay2 - 0.5}]
+    set vss [dict get $sa vss]
+    draw::rect m1 [dict get $sa xend] [expr {$vss - 0.2}] [expr {$ix0 + 0.2}] [expr {$vss + 0.2}]
+    draw::stack 1 5 [expr {$ix0 - 0.4}] $vss
+    foreach layer {m2 m3 m4} {
+        draw::rect $layer [expr {$ix0 - 0.55}] [expr {$vss - 0.25}] [expr {$ix0 - 0.25}] [expr {$vss + 0.25}]
+    }
+    draw::rect m5 [expr {$ix0 - 0.9}] [expr {$vss - 0.5}] [expr {$ix0 + 0.1}] [expr {$ivss + 0.2}]
     draw::stack 1 5 [expr {$ix0 - 0.4}] $ivss
     foreach layer {m2 m3 m4} {
         draw::rect $layer [expr {$ix0 - 0.8}] [expr {$ivss - 0.2}] [expr {$ix0 - 0.0}] [expr {$ivss + 0.2}]
@@ -136,6 +120,15 @@ proc column_slice::draw {} {
     set low [dict get $sa vss]
     set high [expr {$cy + 2 * $height}]
     draw::rect m1 -1.2 [expr {$low - 0.2}] -0.8 [expr {$high}]
+
+    # the trim array's vss plate to the vss strap
+    lassign [dict get $trim vss_plate] - py1 py2
+    set py [expr {($py1 + $py2) / 2}]
+    draw::rect m1 -1.2 [expr {$py - 0.2}] -0.8 $low
+    draw::stack 1 5 -1.0 $py
+    foreach layer {m2 m3 m4} {
+        draw::rect $layer -1.15 [expr {$py - 0.25}] -0.85 [expr {$py + 0.25}]
+    }
     draw::rect m2 -0.55 [dict get $trim vdd] -0.25 [expr {$cy + $height}]
     foreach {net y} $rails {
         if {$net eq "vss"} {

@@ -38,8 +38,6 @@ namespace eval sense_amp {
         xrp2 {sg13_lv_pmos 0.4 0.13 1}
         xrn1 {sg13_lv_nmos 1.2 0.13 1}
         xrn2 {sg13_lv_nmos 1.2 0.13 1}
-        xcdn {cap_cmim 4.43 4.43}
-        xcdp {cap_cmim 4.43 4.43}
     }
 
     # rows from the bottom: the A and B devices (the tail is one device in four units), drain
@@ -341,47 +339,4 @@ proc sense_amp::draw_logic {x0 y0} {
         lappend spec $pair
     }
     return [draw::pair_block $x0 $y0 $spec $logic_tracks]
-}
-
-# Integrating capacitors, two to a row, bottom plates joined on Metal5 for vss. Each top plate reaches
-# Metal4 left of its capacitor through an island of Metal5 clear of the bottom plates, lead um
-# out, so that the Metal4 lines of one column stay apart. Returns {net {x y}} of the Metal4
-# points, the Metal5 plates and the box.
-proc sense_amp::draw_caps {x0 y0 order} {
-    variable size
-    set points {}
-    set plates {}
-    set y $y0
-    set x [expr {$x0 + 2.6}]
-    set index 0
-    foreach {name net lead} $order {
-        lassign [dict get $size $name] model w l
-        set half [expr {$w / 2.0 + 0.6}]
-        set cx [expr {$x + $half}]
-        set cy [expr {$y + $half}]
-        draw::mim $w $l $cx $cy
-        lassign [draw::topvia [expr {$cx - $half - $lead}] $cy] drop dy
-        draw::rect m6 [expr {$drop - 0.82}] [expr {min($cy, $dy) - 0.82}] $cx [expr {max($cy, $dy) + 0.82}]
-        draw::via 4 $drop $dy v
-        dict set points $net [list $drop $dy]
-        lappend plates [list [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
-        incr index
-        if {$index % 2} {
-            set x [expr {$cx + $half + 4.4}]
-            set rowtop [expr {$cy + $half}]
-        } else {
-            set x [expr {$x0 + 2.6}]
-            set y [expr {max($rowtop, $cy + $half) + 1.0}]
-        }
-    }
-    set left [lindex $plates 0 0]
-    set bottom [lindex $plates 0 1]
-    set right [lindex $plates end 2]
-    set top [lindex $plates end 3]
-    foreach plate $plates {
-        lassign $plate px1 py1 px2 py2
-        set right [expr {max($right, $px2)}]
-        set top [expr {max($top, $py2)}]
-    }
-    return [dict create points $points plates $plates box [list $left $bottom $right $top]]
 }

@@ -205,6 +205,7 @@ test resolve-lengths "samples and times of different counts fail" -body {
 # latch reaches its level at 2.1 ns for 1 mV from the threshold and 0.1 ns
 # earlier for every factor e further.
 set ::release_mv 0.0
+set ::moving_mv 0.0
 proc fake_threshold {thresholds code} {
     if {[dict exists $thresholds $code]} {
         return [dict get $thresholds $code]
@@ -214,7 +215,7 @@ proc fake_threshold {thresholds code} {
 proc fake_decide {thresholds code previous split} {
     incr ::fake_calls
     lappend ::fake_codes $code
-    set measured [expr {0.08 * $split + 1e-3 * $::release_mv}]
+    set measured [expr {0.08 * $split + 1e-3 * $::release_mv + ($code != $previous ? 1e-3 * $::moving_mv : 0.0)}]
     set distance [expr {max(1e-6, abs(1000.0 * $measured - [fake_threshold $thresholds $code]))}]
     set result [dict create \
         decision [expr {1000.0 * $measured >= [fake_threshold $thresholds $code]}] \
@@ -262,6 +263,18 @@ test search-release "the search's decisions give the release split" -body {
         offset::release
     }]
     set ::release_mv 0.0
+    near $value 0.4e-3 1e-12
+} -result 1
+
+test search-release-steady "decisions whose trims move stay out of the release split" -body {
+    set ::release_mv 0.4
+    set ::moving_mv 0.3
+    set value [with_fake {16 -2.0} {
+        offset::search
+        offset::release
+    }]
+    set ::release_mv 0.0
+    set ::moving_mv 0.0
     near $value 0.4e-3 1e-12
 } -result 1
 

@@ -1,10 +1,10 @@
 * The cells of bench offset
-.subckt trim_array outp outn trim0 trim1 trim2 trim3 trim4 vdd vss
-xc0_0 top0 mid0_0 cap_cmim w=1.145u l=1.145u
-xc0_1 mid0_0 outp cap_cmim w=1.145u l=1.145u
+.subckt trim_array dn dp trim0 trim1 trim2 trim3 trim4 sae vdd vss
+xcu0_0 mid0 top0 cap_cmim w=1.145u l=1.145u
+xcl0_0 mid0 vss cap_cmim w=1.145u l=1.145u
 .ends trim_array
 .subckt sense_amp bl blb sae trim0 trim1 trim2 trim3 trim4 sa_out vdd vss
-xtrim outp outn trim0 trim1 trim2 trim3 trim4 vdd vss trim_array
+xtrim dn dp trim0 trim1 trim2 trim3 trim4 sae vdd vss trim_array
 .ends sense_amp
 .subckt column_slice bl blb wl0 wl1 pre_n wr_en din sae trim0 trim1 trim2 trim3 trim4 sa_out vdd vss
 xsense bl blb sae trim0 trim1 trim2 trim3 trim4 sa_out vdd vss sense_amp

@@ -7,8 +7,8 @@ microcontroller, from 1.08 to 1.32 V and -40 to 125 C at 100 MHz.
 Each bit is a WARH 12T latch (the WARH 12T cell paper, section 2.1). Its second, cross-coupled PMOS
 pair holds the inner nodes vl and vr while q or qn is struck, so the struck node is pulled back. Each
 of the eight columns has its own precharge and equalize, NMOS write driver and StrongARM sense
-amplifier. The amplifier's offset is trimmed by a 5-bit binary-weighted array of switch units on its
-latch outputs, and the code is found at power-up by a SystemVerilog controller that fires every
+amplifier. The amplifier's offset is trimmed by a 5-bit binary-weighted cap_cmim array switched onto
+its integrating nodes, and the code is found at power-up by a SystemVerilog controller that fires every
 amplifier on equal precharged bitlines and keeps each bit by a majority of five decisions. The
 bitcell and the column slice are drawn in Magic (layout/), and the rows are judged on their
 extracted netlists.
@@ -150,11 +150,11 @@ Other printed figures, from the same run:
 | active power at the other corners (mW) | | 0.65 at ff | macro bench, not a row |
 
 The power bench with the extracted column slice in place of its schematic columns (ngspice by
-hand at tt, 2026-12-24) gives 4.54 pJ a cycle in the alternating window: the column slices
-(amplifiers, precharge and write, two cells each) 2.45, the other cells 0.15, decoder and drivers
-0.26, timing generator 1.04, registers and clock 0.58, outputs 0.06. On schematic blocks alone
-(`signoff sim signoff/meisa.toml power --corner tt`) the eight amplifiers take 1.05 pJ a cycle,
-0.26 pJ a read each, within the 0.45 pJ budget.
+hand at tt, 2026-12-25) gives 4.39 pJ a cycle in the alternating window: the column slices
+(amplifiers, precharge and write, two cells each) 2.27, the other cells 0.15, decoder and drivers
+0.26, timing generator 1.07, registers and clock 0.58, outputs 0.06. On schematic blocks alone
+(`signoff sim signoff/meisa.toml power --corner tt`) the eight amplifiers take 0.89 pJ a cycle,
+0.22 pJ a read each, within the 0.45 pJ budget.
 
 The crossings of the ranges that the corners leave out are in doc/crossings.md, the trim
 characterisation in doc/trim_corners.md, and the runs that show each row can fail in
@@ -180,7 +180,7 @@ during the run of 832bd51, so a run shorter than that may be missed.
 | slice_rw (column slice) | 5 corners, and 5 under the planted fault | about 18 s | 2.5 min |
 | flow, logic, reset, rnm, leakage, layout, DRC, LVS, extraction, tests | | | about 23 min |
 
-The power bench is not part of CI, since no row reads it; it took 3.4 CPU minutes at tt.
+The power bench is not part of CI, since no row reads it; it took 3.6 CPU minutes at tt.
 `make crossings` took 23.2 CPU minutes and `make trim-corners` 84 CPU minutes (57 minutes of wall
 time on two processes), both on the amplifier before its last change. `make calibration-yield`
 takes about 1 CPU second.
@@ -242,8 +242,6 @@ vr are not recovered at most corners (seu_inner, stretch). Read access at ss is 
 the limit but above the 2.5 ns that the design aimed at, and the amplifier takes 0.93 ns from sae to
 dout there against its 0.35 ns budget. The drawn slice has about +4 mV of offset of its own before
 trim, which uses part of the trim range; the least margin is 6 codes at ss.
-
-The offset trim is an array of PMOS switch units, not the cap_cmim array that the specification names, and is listed in signoff/pending (trim_cap_cmim).
 
 The CI run takes more than the 200 CPU minutes that it must stay within (signoff/pending,
 ci_time). doc/trim_corners.md records the trim characterisation of the amplifier before it lost its

@@ -16,7 +16,7 @@ planted faults of `signoff/warh12t.toml` and `signoff/column_slice.toml` are pat
 | seu (seu.recovered), seu_read_window (seu.window_kept) | The seu deck at ff (schematic slice), with the eight amplifiers taking sae through a kit-transistor AND gate whose enable a kit buffer drops at 112 ns, after the separating read of edge 10. | ngspice by hand, 321 s CPU | recovered 0 (at least 4) and window_kept 0 (at least 8): every read-back leaves dout where edge 10 put it. |
 | seu (seu.recovered) | The seu deck at sf (schematic slice), with word 11, a hold-struck cell, started at its saddle (q = qn = 0.04 V, vl = vr = vdd) and no strike. | ngspice by hand, 313 s CPU | recovered 2 (at least 4). |
 | seu_read_window (seu.window_kept) | The same deck with word 9, a window-struck cell, started at its saddle. | ngspice by hand, 309 s CPU | window_kept 0 (at least 8); recovered stays 4. |
-| offset_trimmed, trim_range (offset.trimmed_mv, offset.code_margin) | The offset bench's sample 2 at tt (schematic slice) with xinn widened from 40 to 60 um, an input pair skewed beyond the trim's reach. | the bench by hand, with signoff's header and netlist | trimmed_mv 13.99 (at most 4) and code_margin 0 (at least 1). |
+| offset_trimmed, trim_range (offset.trimmed_mv, offset.code_margin) | The offset bench's sample 2 at tt on the extracted slice with the cap_cmim trim, 2026-12-25, with the 16 fingers of xinn widened from 2.5 to 3.75 um, an input pair skewed beyond the trim's reach. | the bench by hand, with signoff's header and netlist for that sample, 43 s CPU | The search ended at code 0: trimmed_mv 8.51 (at most 4) and code_margin 0 (at least 1), with 30.8 mV untrimmed. |
 | sense_memory (sense_memory.memory_steps) | The extracted slice at ss with both equalizers removed and the precharge devices of dn and dp cut from 1 to 0.15 um. | sense_memory.tcl by hand with signoff's header for ss, nominal devices, 85 s CPU | 0.299 steps (at most 0.2). With the equalizers removed alone the figure was 0.035, so the 1 um precharge of dn and dp clears most of the last decision by itself. |
 | write_time (timing.write_ns) | The CI's timing deck at ss, 125 C, with the four write-stack devices of the extracted slice cut from 3 to 0.6 um (their junction areas left as drawn). | ngspice by hand, 200 s CPU | The written cell never reaches its new rails, so q_write1 and the measures after it find nothing and the run gives no write time, which fails the row. |
 | wordline_back_to_back (timing.previous_wl_v) | The timing deck of `signoff sim signoff/meisa.toml timing --corner ss` at 125 C (extracted slice, amplifier without fixed output load), with the wordline enable gate of the timing generator taken from the local clock instead of the replica of the register and address path, so wl_en no longer waits for the new address to reach the predecoders. | ngspice by hand, 210 s CPU | previous_wl_v 1.107 V (at most 0.1): the previous word's wordline rises to nearly the full supply at the next access, and that read's split at sae is -845 mV. |

@@ -7,8 +7,9 @@ of a bit is recovered, and the word reads back right afterwards. The macro runs 
 
 Each bit is a WARH 12T latch (the WARH 12T cell paper, section 2.1), whose second, cross-coupled
 PMOS pair holds the inner nodes vl and vr while q or qn is struck. Each of the eight columns has a
-StrongARM sense amplifier whose offset is trimmed at power-up by a 5-bit array of switch units,
-and a SystemVerilog controller finds each column's code before the macro raises ready.
+StrongARM sense amplifier whose offset is trimmed at power-up by a 5-bit binary-weighted cap_cmim
+array on its integrating nodes, and a SystemVerilog controller finds each column's code before the
+macro raises ready.
 
 All figures below name the run that made them and whether they come from the model, the schematic
 or an extracted layout. The column slice (two bitcells, precharge and write driver, sense
@@ -199,21 +200,21 @@ by a goal of the sign-off configuration.
 
 The split by block comes from the power bench, a copy of the macro's window with one supply for
 each block group, run by hand at tt with the extracted column slice in place of its schematic
-columns. It gives 4.54 pJ a cycle, 0.454 mW, against the macro's figure above, which also counts
-the 14 further cells of each column as real cells.
+columns (2026-12-25). It gives 4.39 pJ a cycle, 0.439 mW, against the macro's figure above, which
+also counts the 14 further cells of each column as real cells.
 
 | Block group | Energy a cycle (pJ) |
 |---|---|
-| column slices: sense amplifiers, precharge and write, two cells each (extracted) | 2.45 |
+| column slices: sense amplifiers, precharge and write, two cells each (extracted) | 2.27 |
 | other cells of the columns | 0.15 |
 | decoder and wordline drivers | 0.26 |
-| timing generator | 1.04 |
+| timing generator | 1.07 |
 | input registers and clock | 0.58 |
 | dout buffers, 10 fF each | 0.06 |
-| total | 4.54 |
+| total | 4.39 |
 
 On schematic blocks alone (`signoff sim signoff/meisa.toml power --corner tt`) the eight
-amplifiers take 1.05 pJ a cycle, 0.26 pJ a read each. The rest of the slices' 2.45 pJ goes to
+amplifiers take 0.89 pJ a cycle, 0.22 pJ a read each. The rest of the slices' 2.27 pJ goes to
 the bitlines, the cells and the drawn wiring.
 
 ## Area
@@ -282,5 +283,4 @@ latch and every bias is a rail, so no stability or start-up figure applies.
 - Only the column slice and the bitcell are drawn, and their extraction is capacitance only. The
   decoder, wordline drivers, timing generator and input registers are schematic with estimated
   wire loads, and the 14 further cells of each column are the extracted bitcell.
-- The offset trim is an array of PMOS switch units, not the cap_cmim array that the specification names, and is listed in signoff/pending (trim_cap_cmim).
 - The model's parameters come from runs without mismatch at tt, where the model bench runs in CI.

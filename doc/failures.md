@@ -40,6 +40,18 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The trim drivers' vss stack shorted outp.** With the capacitors smaller, the switch drivers, placed above the capacitors, came down beside the amplifier's output tracks, and their Metal4 landing for vss sat on the Metal4 line that takes outp down to the trim row. LVS found outp merged with vss. The drivers now sit beside the output latch, above the amplifier's tracks. Each contact of the 0.3 um switches also needed a Metal1 pad of the layer's least area, held 0.185 um from the gate buses.
 
+**A trim of switch diffusion was not the cap_cmim array.** The units above were two PMOS switches in series whose shared diffusion was the unit, so no trim bit switched a cap_cmim. The trim now moves cap_cmim units between dn and dp, and the entries below are its failures.
+
+**One cap_cmim unit on one side stepped too far and lost the centre at ss.** The first schematic cut put the 31 units on dn through PMOS switches and a fixed bank of 16 on dp. At ss the switches lose their drive as dn falls, so the switched units counted for less than the fixed bank and the zero crossing moved past code 31, while at ff it sat at code 16 (trim characterisation deck by hand, nominal devices). Moving every unit between dn and dp keeps the crossing at 15.5 at every corner, but one 2.15 fF unit a side then stepped over 5.8 mV at ff, and two in series about 4.9 mV, of which the switches' own channel and junctions carried a third.
+
+**Stacks with a middle node for each bit were far from binary once drawn.** Each bit had its units as pairs in series, one TopMetal1 sheet a bit for their middle plates, an island, a drop and a precharge device. The extracted slice at ff, nominal devices, stepped 4.18 mV next to code 14 and -1.19 mV from code 15 to 16 (`signoff sim signoff/meisa.toml offset --corner ff --samples 0`), since every bit's sheet, island and drop carried 1.1 to 2.4 fF that did not scale with the bit. All top plates now share one middle node, which ten divider units take to vss, so the charge of each unit is scaled by 10 / 41 and only the plates and switches belong to a bit.
+
+**sae and the gate tracks coupled into the small bits.** The first drawing of the shared middle node ran sae and the gate tracks under the bits' plates and set the divider plate beside them. At ff the step from code 15 to 16 was -0.52 mV against 3.84 mV next to it. Runs of the offset bench on copies of that extracted netlist with chosen coupling capacitors removed gave +0.93 mV from 15 to 16 without the plates' coupling to the gate tracks and sae, and 3.06 mV for the largest step without their coupling to vss and vdd. The tracks now run clear of the plates with sae last, and the divider units stand at the left end beside bit 4 alone; the extracted slice then stepped 3.52 mV at most and 1.27 mV from 15 to 16 at ff.
+
+**The offset bench's release split carried the trims' switching.** With the trim on dn and dp, a code change just before release reaches the floating bitlines through the input pair and moves their split by a few tenths of a millivolt that depend on the code. The release split, the average of the search's decisions, carried it, and at ff the coupling gain fitted against it came out negative and the bench stopped. The release split now comes from the search's first decision, whose trims hold the code that reset left.
+
+**Eight divider units left too little range at ss.** With eight the extracted slice at ss stepped 0.55 to 1.39 mV, and sample 1 of 20, untrimmed at +12.6 mV, ended at code 0 (trim_range 0). Ten divider units give every bit more weight: at ss the least margin over 20 samples became 6 codes, and at ff the largest step next to the code, nominal devices, went from 3.52 to 3.68 mV (offset bench on copies of the working tree). Adding units changes the order of the mismatch draws, so sample 1 is not the same amplifier in both runs.
+
 ## Periphery
 
 **A write at ff failed on the extracted slice.** With 2 um write devices the timing bench at ff wrote nothing: blb fell to 0.1 V, but the floating bl sagged from 1.32 to 0.15 V through the cell's q node before qn turned, and the cell went back to its old value. The same 2 um driver gave 1.10 ns of write time at ss, 125 C. At 3 um the write at ff completes and the write time at ss, 125 C is 0.91 ns (hand runs of the CI's timing decks with the new slice extracted).
@@ -91,6 +103,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **The macro run stopped at sf.** With the amplifier's fixed output capacitors gone, the trapezoidal rule stopped with 'timestep too small' at 686.7 ns, during a decision, in the CI run of 2026-12-24 (commit 64246cd), and a copy with xmu=0.45 stopped at 566.6 ns. The same deck with gear ran through (46 CPU minutes by hand on a shared machine, 33 to 38 a corner in the CI run of ffc0836, against about 30 for the trapezoidal rule), and the macro bench now uses gear.
 
 **CI took 296 CPU minutes against 200.** The macro bench took 179 of them on gear at xtrtol=4. Hand runs of its generated decks on 2026-12-24, with `rusage`, found the cause and three ways tried to cut it. Matrix load, that is the PSP models' evaluation, takes 92 % of the time, about 28 ms a Newton iteration for the macro's 3,400 transistors (8 us a transistor, four times the plan's estimate), and the run needs 4 to 5 iterations a time point and about 100 time points a cycle. (1) Tolerances on the first 200 ns at tt: xtrtol=7 took 16 % fewer iterations than 4, xtrtol=12 25 %, trap at xtrtol=7 35 %; abstol 1e-10, vntol 1e-5 and itl4 of 5 to 20 changed nothing, and chgtol 1e-13 stopped with 'timestep too small' at 96.7 ns. Removing the slice's 16 shorted dummy transistors, on a copy only, saved 6 %. (2) Whole runs: gear at xtrtol=7 took 33 CPU minutes at tt and at sf, gear at xtrtol=12 29 minutes at tt and stopped at sf at 806 ns, and trap at xtrtol=7 25 minutes at tt and at sf, with all codes 13 and active power 0.478 mW at tt (0.474 mW on gear at xtrtol=4). The macro bench now uses trap at xtrtol=7. Its highest bitline peak agreed with gear's at tt and sf (0.044 to 0.045 V above vdd on trap against 0.047 to 0.049 V on gear at xtrtol=7, read from the waves of those runs); trap puts 0.10 V of overshoot on the bench's we buffer output where gear puts 0.02 to 0.05 V; at ff, in the CI run of 832bd51, bl1 rose smoothly to 1.55 V, 0.23 V above vdd, at 900.9 ns after the falling edge, which has not been compared with a gear run at ff. (3) The offset bench: a decision is an operating point of about 85 iterations and a transient of 205 time points and 645 iterations, and a sample takes about 23 decisions, 9 of them at codes 15 and 16 for the untrimmed offset; no cut was found that keeps every figure measured. In the CI run of 832bd51 the macro took 23.6 to 25.2 CPU minutes a corner, 121 in all, and CI 252 CPU minutes against 296, still above 200 (signoff/pending, ci_time).
+
+**The macro stopped at xtrtol=7 once the trim moved onto dn and dp.** With the cap_cmim array, the trapezoidal rule at xtrtol=7 stopped with 'timestep too small' at 237 ns at tt, 128 ns at ss and 213 ns at fs, while ff and sf ran through (`signoff run signoff/meisa.toml`, 2026-12-25). Hand runs of the same generated decks at xtrtol=4 ran all five corners in 24 to 26 minutes each on a loaded machine, with 256 good bits and calibration done, and the macro bench now uses xtrtol=4.
 
 **Error lines of ngspice went unseen.** The command benches' shared runner looked for `Error` lines with the pattern `\b`, which in a Tcl regular expression is a backspace and not a word boundary, so it never matched and only ngspice's exit code stopped a bad run. The pattern uses `\y` now, and a test runs ngspice on a deck that prints an Error line and exits 0.
 
