@@ -7,8 +7,8 @@ namespace eval yield {
     # Untrimmed offset spread and trim step of the extracted slice, from the
     # offset bench at ss and ff (20 samples each)
     variable corners {
-        ss {mean 3.9 sigma 4.1 step 1.36}
-        ff {mean 4.3 sigma 4.6 step 3.2}
+        ss {mean 1.09 sigma 3.31 step 1.45}
+        ff {mean -0.81 sigma 4.16 step 3.85}
     }
     variable columns 2000
     variable seed 20261224

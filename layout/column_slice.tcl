@@ -5,13 +5,13 @@ namespace eval column_slice {}
 proc column_slice::draw {} {
     draw::start column_slice
 
-    # trim array at the bottom, the sense amplifier above with its capacitors on the right, the
-    # output latch and the precharge above that
+    # trim array at the bottom, the sense amplifier above it, the output latch and the
+    # precharge above that
     set trim [trim_array::draw 0 0 27.0 34.5]
     lassign [dict get $trim box] - - - trimtop
     set sa [sense_amp::draw_core 14.0 [expr {$trimtop + 1.2}]]
     set tracks [dict get $sa tracks]
-    lassign [dict get $sa box] - sabottom saright satop
+    lassign [dict get $sa box] - - - satop
     set y [expr {$satop + 1.0}]
     set pw [precharge_write::draw 0 $y]
     set logic [sense_amp::draw_logic 12.0 $y]
@@ -47,8 +47,8 @@ proc column_slice::draw {} {
     }
 
     # switch gate drivers beside the output latch, above the amplifier's tracks, which the
-    # latch outputs leave on Metal4 beneath them, and their supplies from the trim array's vss
-    # plate and the output latch's vdd rail. dn, dp, sae and the gate lines go down to the
+    # latch outputs leave on Metal4 beneath them, and their supplies from the amplifier's vss
+    # rail and the output latch's vdd rail. dn, dp, sae and the gate lines go down to the
     # trim array on Metal4 right of the amplifier, clear of the vss line at ix0 - 0.4.
     set ix0 [expr {$lx1 + 1.5}]
     set inverters [trim_array::draw_drivers $ix0 [expr {$satop + 1.0}]]

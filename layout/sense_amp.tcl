@@ -1,4 +1,4 @@
-# StrongARM sense amplifier: its transistors, the integrating capacitors and the SR output latch
+# StrongARM sense amplifier: its transistors and the SR output latch
 #
 # The tail, the input pair and the two latch pairs stand in four rows of units, dummy A B B A
 # dummy, so that each pair shares one centroid. A unit's drains rise on Metal2 to the channel

@@ -85,7 +85,7 @@ kit's integrated clock gate, and times it with one corner loaded at a time and a
 
 ## Results
 
-The figures below come from the CI run of commit ffc0836 on a clean clone, on 2026-12-24
+The figures below come from the CI run of commit f1ca7c0 on a clean clone, on 2026-12-25
 (`.ci/run`, whose `signoff run signoff/meisa.toml` leaves its table in
 build/signoff/meisa/spec/table.md), unless a row names another run. The bitcell and the column
 slice are simulated from their extracted layouts (wiring capacitance, no resistance); the decoder,
@@ -101,21 +101,21 @@ stock OpenROAD flow. doc/datasheet.md gives every row by corner.
 | calibration done before the first access | 1 | 1 | 1 at every corner | met |
 | seu, strikes on q and qn recovered | at least 4 | 4 | 4 at every corner | met |
 | seu_inner, strikes on vl and vr recovered (stretch) | at least 4 | 0 | 0 (3 at ff) | missed |
-| offset_trimmed (mV, 20 samples a corner) | at most 4 | 1.65 | 2.88 at ff (sample 17) | met |
-| offset_untrimmed (mV, stretch) | printed | -4.59 to 10.04 | -6.53 to 11.36 (fs, ff) | printed |
-| trim_range, codes left at the nearer end | at least 1 | 10 | 6 at ss | met |
+| offset_trimmed (mV, 20 samples a corner) | at most 4 | 1.44 | 2.88 at ff (sample 1) | met |
+| offset_untrimmed (mV, stretch) | printed | -7.41 to 6.97 | -10.04 to 7.52 (ff, ss) | printed |
+| trim_range, codes left at the nearer end | at least 1 | 11 | 6 at ss | met |
 | read_access (ns), ss at -40 and 125 C | at most 4 | | 2.75 at ss, 125 C | met |
 | write_time (ns), ss at -40 and 125 C | at most 1.0 | | 0.91 at ss, 125 C | met |
 | read_time (ns, stretch) | reported | | 0.143 at ss, 125 C | reported |
 | read_noise_margin (mV, 20 samples a corner) | at least 100 | 353 | 227 at ff | met |
-| active_power (mW), tt only | at most 0.5 | 0.474 | | met |
+| active_power (mW), tt only | at most 0.5 | 0.457 | | met |
 | hold_leakage (nA a bit, stretch), ff only | at most 5 | | 47.7 at ff | missed |
-| model_agreement, read access of the model against the transistors (%) | at most 15 | 0.71 | | met |
+| model_agreement, read access of the model against the transistors (%) | at most 15 | 0.46 | | met |
 | logic_bench, failed checks of the controller bench | 0 | 0 | | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | met |
 | flow_violations of the routed controller | 0 | 0 | | met |
 | flow slacks, slow setup and hold, fast setup and hold (ns, 5% derate) | at least 0 | 4.11, 0.36, 4.51, 0.13 | | met |
-| slice_area (um2, stretch) | printed | 2704 | | printed |
+| slice_area (um2, stretch) | printed | 2895 | | printed |
 | controller_area (um2 of core, stretch) | printed | 12,523 | | printed |
 
 The project's own rows hold the cases of the design review (doc/design_review.rst).
@@ -124,30 +124,30 @@ The project's own rows hold the cases of the design review (doc/design_review.rs
 |---|---|---|---|
 | seu_read_window, strikes between the wordline's rise and sae on the read cell and an unselected cell, word kept and later reads right | at least 8 | 8 at every corner | met |
 | seu_read_in_window, reads in progress right through a window strike (stretch) | printed | 5 of 8 at ss, 6 at sf, 8 elsewhere | printed |
-| sense_memory, threshold shift after a forced decision (steps) | at most 0.2 | 0.027 at sf | met |
+| sense_memory, threshold shift after a forced decision (steps) | at most 0.2 | 0.038 at ff | met |
 | wordline_back_to_back (V), ss at -40 and 125 C | at most 0.1 | 0.0012 | met |
 | wordline_back_to_back_fast (V), ff | at most 0.1 | 0.0019 | met |
-| ready_edge_wordline (V), writes asked for before and on the edge that raises ready | at most 0.1 | 0.0040 at ff | met |
-| split_at_sae_typical, the model bench's bitline split at sae (mV) | at least 200 | 444 at tt | met |
-| read_access_typical and model_access_typical (ns, printed) | printed | 1.724 and 1.712 at tt | printed |
+| ready_edge_wordline (V), writes asked for before and on the edge that raises ready | at most 0.1 | 0.0048 at ff | met |
+| split_at_sae_typical, the model bench's bitline split at sae (mV) | at least 200 | 462 at tt | met |
+| read_access_typical and model_access_typical (ns, printed) | printed | 1.729 and 1.721 at tt | printed |
 | controller_power, routed controller in the read and write window (mW, printed) | printed | 0.014 | printed |
 | slice_read_write, both cells of the extracted slice written and read (signoff/column_slice.toml) | at least 4 | 4 at every corner | met |
 | read_noise_margin_drawn, the extracted bitcell alone (signoff/warh12t.toml) | at least 100 | met at every corner | met |
 
-A goal of signoff/meisa.toml holds active_power plus controller_power, 0.488 mW, to 0.5 mW.
+A goal of signoff/meisa.toml holds active_power plus controller_power, 0.471 mW, to 0.5 mW.
 
 Other printed figures, from the same run:
 
 | Figure | tt | Slow corner | Note |
 |---|---|---|---|
 | clock to wordline (ns) | 0.82 | 1.31 at ss, -40 C | timing bench at ss, model bench at tt |
-| wordline to sae (ns) | 0.37 | 0.59 at ss, 125 C | the same |
+| wordline to sae (ns) | 0.39 | 0.61 at ss, 125 C | the same |
 | sae to output (ns) | 0.51 | 0.93 at ss, -40 C | the same; the amplifier's budget is 0.35 ns |
-| largest trim step next to the calibrated code (mV) | 1.96 to 2.09 | 2.97 to 3.14 at ff | offset bench, 20 samples |
-| smallest trim step next to the calibrated code (mV) | 1.68 | 1.09 at ss | offset bench, 20 samples |
-| bitline droop at sae of a window strike (mV) | 303 | 378 at ss | seu bench, against the same read with no strike |
-| calibrated code of the eight columns, no mismatch | 13 | 12 to 14 | macro bench |
-| active power at the other corners (mW) | | 0.65 at ff | macro bench, not a row |
+| largest trim step next to the calibrated code (mV) | 1.98 to 2.39 | 3.51 to 3.85 at ff | offset bench, 20 samples |
+| smallest trim step next to the calibrated code (mV) | 0.73 | 0.41 at ff | offset bench, 20 samples |
+| bitline droop at sae of a window strike (mV) | 308 | 374 at ss | seu bench, against the same read with no strike |
+| calibrated code of the eight columns, no mismatch | 15 | 14 to 16 | macro bench |
+| active power at the other corners (mW) | | 0.64 at ff | macro bench, not a row |
 
 The power bench with the extracted column slice in place of its schematic columns (ngspice by
 hand at tt, 2026-12-25) gives 4.39 pJ a cycle in the alternating window: the column slices
@@ -163,27 +163,27 @@ which CI prints.
 
 ## Run time
 
-The CI run of 832bd51 on a clean clone (2026-12-24) took 37.8 minutes of wall time on 8 cores and
-252 CPU minutes (user 15,056 s, system 81 s), against the 200 CPU minutes that CI must stay within
-and the 30 minutes it aims at (signoff/pending, ci_time); the run of ffc0836, with the macro on
-gear, took 296. Each bench's CPU time (user plus system) was read every 10 s from its processes
-during the run of 832bd51, so a run shorter than that may be missed.
+The CI run of f1ca7c0 on a clean clone (2026-12-25) took 35.8 minutes of wall time on 8 cores and
+227 CPU minutes (user 13,564 s, system 71 s), against the 200 CPU minutes that CI must stay within
+and the 30 minutes it aims at (signoff/pending, ci_time); the run of 832bd51, with the switch-unit
+trim, took 252. Each bench's CPU time (user plus system) was read every 10 s from its processes
+during the run of f1ca7c0, so a run shorter than that may be missed.
 
 | Bench | Runs | CPU a run | CPU in the CI run |
 |---|---|---|---|
-| macro (trapezoidal rule, xtrtol=7) | 5 corners | 23.6 to 25.2 min | 120.9 min |
-| offset | 100 samples | about 32 s on average | 53.5 min |
-| seu | 5 corners | 5 to 6 min | 27.8 min |
-| timing | 3 | 3 to 4 min | 11.2 min |
-| sense_memory | 5 corners | 1.4 to 1.6 min | 7.4 min |
-| model | tt, and again under its planted fault | about 3 min | about 6 min |
-| slice_rw (column slice) | 5 corners, and 5 under the planted fault | about 18 s | 2.5 min |
-| flow, logic, reset, rnm, leakage, layout, DRC, LVS, extraction, tests | | | about 23 min |
+| macro (trapezoidal rule, xtrtol=4) | 5 corners | 23.7 to 25.4 min | 123.2 min |
+| offset | 100 samples | about 25 s on average | 41.1 min |
+| seu | 5 corners | 4.6 to 5.1 min | 24.5 min |
+| timing | 3 | 2.5 to 2.8 min | 7.9 min |
+| sense_memory | 5 corners | 0.8 to 0.9 min | 4.5 min |
+| model | tt, and again under its planted fault | about 2.4 min | 4.8 min |
+| slice_rw (column slice) | 5 corners, and 5 under the planted fault | about 11 s | 1.9 min |
+| flow, logic, reset, rnm, leakage, layout, DRC, LVS, extraction, tests | | | about 19 min |
 
 The power bench is not part of CI, since no row reads it; it took 3.6 CPU minutes at tt.
-`make crossings` took 23.2 CPU minutes and `make trim-corners` 84 CPU minutes (57 minutes of wall
-time on two processes), both on the amplifier before its last change. `make calibration-yield`
-takes about 1 CPU second.
+`make crossings` took 19.2 CPU minutes and `make trim-corners` 51 CPU minutes (25 minutes of wall
+time on three processes), both on the present amplifier. `make calibration-yield` takes about 1
+CPU second.
 
 ## Running it
 
@@ -230,7 +230,7 @@ build/ from doc/plots/requirements.txt.
 A strike that lands while a wordline is up, on the read cell or on another cell of its column,
 moves charge between the struck node and a floating bitline. The struck word is kept and every
 later read is right, at every corner, but the read in progress can be wrong: at sae the bitline
-drooped by up to 378 mV for a strike on the read cell and 226 mV for one on another cell (ss), and
+drooped by up to 374 mV for a strike on the read cell and 224 mV for one on another cell (ss), and
 5 of the 8 reads in progress were right at ss and 6 at sf. The scrub read of later work corrects
 such a read.
 
@@ -240,10 +240,10 @@ crowbar current, until its first write. The macro must be written before its pow
 Hold leakage at ff is 47.7 nA a bit, over the 5 nA stretch limit. Strikes on the inner nodes vl and
 vr are not recovered at most corners (seu_inner, stretch). Read access at ss is 2.75 ns, within
 the limit but above the 2.5 ns that the design aimed at, and the amplifier takes 0.93 ns from sae to
-dout there against its 0.35 ns budget. The drawn slice has about +4 mV of offset of its own before
-trim, which uses part of the trim range; the least margin is 6 codes at ss.
+dout there against its 0.35 ns budget. The trim's weights are not exactly binary on the drawn slice,
+since each bit's switches and wiring add charge that does not scale with the bit: at ff the largest
+step next to the calibrated code is 3.51 to 3.85 mV over 20 samples, while the step from code 15 to
+16 falls to 0.24 mV in one of them. The offset after calibration stays within one step.
 
 The CI run takes more than the 200 CPU minutes that it must stay within (signoff/pending,
-ci_time). doc/trim_corners.md records the trim characterisation of the amplifier before it lost its
-fixed output load (0.8 um units, 65 fF on each output, an 8 um tail) and was not repeated; the
-offset bench on the extracted slice gives the present steps.
+ci_time).

@@ -94,8 +94,8 @@ a code and raises ready anyway.
 
 ## Electrical characteristics
 
-Figures are from the CI run of ffc0836 on a clean clone (`signoff run signoff/meisa.toml`, its
-table in build/signoff/meisa/spec), 2026-12-24. "Extracted" means the drawn slice and bitcell with
+Figures are from the CI run of f1ca7c0 on a clean clone (`signoff run signoff/meisa.toml`, its
+table in build/signoff/meisa/spec), 2026-12-25. "Extracted" means the drawn slice and bitcell with
 wiring capacitance and the rest schematic; the logic rows come from Icarus and the flow.
 
 | Row | Limit | tt | ss | ff | sf | fs | Source |
@@ -104,19 +104,19 @@ wiring capacitance and the rest schematic; the logic rows come from Icarus and t
 | calibration done before the first access | 1 | 1 | 1 | 1 | 1 | 1 | macro bench, extracted |
 | strikes on q and qn in hold recovered | at least 4 | 4 | 4 | 4 | 4 | 4 | seu bench, extracted |
 | window strikes, word kept and later reads right | at least 8 | 8 | 8 | 8 | 8 | 8 | seu bench, extracted |
-| offset after calibration, largest of 20 (mV) | at most 4 | 1.65 | 1.52 | 2.88 | 1.33 | 2.19 | offset bench, extracted |
-| codes left to the nearer end of the trim range, least of 20 | at least 1 | 10 | 6 | 11 | 7 | 11 | offset bench, extracted |
-| threshold shift after a forced decision (steps) | at most 0.2 | 0.018 | 0.026 | 0.005 | 0.027 | 0.021 | sense_memory bench, extracted |
-| read noise margin, least of 20 (mV) | at least 100 | 353 | 450 | 227 | 452 | 228 | rnm bench, extracted cell |
-| wordline of a write asked for before ready and on its edge (V) | at most 0.1 | 0.0025 | 0.0016 | 0.0040 | 0.0022 | 0.0023 | macro bench, extracted |
-| active power (mW) | at most 0.5 at tt | 0.474 | 0.382 | 0.650 | 0.369 | 0.388 | macro bench, extracted; only tt is a limit |
-| read access, clock to dout (ns) | at most 4 at ss | 1.72 | 2.72 (-40 C), 2.75 (125 C) | | | | timing bench (ss), model bench (tt), extracted |
+| offset after calibration, largest of 20 (mV) | at most 4 | 1.44 | 1.06 | 2.88 | 1.12 | 2.03 | offset bench, extracted |
+| codes left to the nearer end of the trim range, least of 20 | at least 1 | 11 | 6 | 12 | 8 | 10 | offset bench, extracted |
+| threshold shift after a forced decision (steps) | at most 0.2 | 0.037 | 0.019 | 0.038 | 0.002 | 0.013 | sense_memory bench, extracted |
+| read noise margin, least of 20 (mV) | at least 100 | 353 | 451 | 227 | 452 | 228 | rnm bench, extracted cell |
+| wordline of a write asked for before ready and on its edge (V) | at most 0.1 | 0.0032 | 0.0021 | 0.0048 | 0.0026 | 0.0029 | macro bench, extracted |
+| active power (mW) | at most 0.5 at tt | 0.457 | 0.359 | 0.639 | 0.375 | 0.377 | macro bench, extracted; only tt is a limit |
+| read access, clock to dout (ns) | at most 4 at ss | 1.73 | 2.75 (-40 C), 2.75 (125 C) | | | | timing bench (ss), model bench (tt), extracted |
 | write time (ns) | at most 1.0 at ss | | 0.74 (-40 C), 0.91 (125 C) | | | | timing bench, extracted |
 | read time, wordline to blb 50 mV down (ns) | reported | | 0.140 (-40 C), 0.143 (125 C) | | | | timing bench, extracted |
 | highest other wordline in back-to-back accesses (V) | at most 0.1 | | 0.0012 | 0.0019 | | | timing bench, extracted |
 | hold leakage a bit (nA) | at most 5 at ff (stretch) | | | 47.7 | | | leakage bench, extracted cell |
-| model against transistors, read access (%) | at most 15 at tt | 0.71 | | | | | model bench |
-| bitline split at sae (mV) | at least 200 at tt | 444 | | | | | model bench |
+| model against transistors, read access (%) | at most 15 at tt | 0.46 | | | | | model bench |
+| bitline split at sae (mV) | at least 200 at tt | 462 | | | | | model bench |
 | controller bench failures | 0 | 0 | | | | | Icarus, model and RTL |
 | controller outputs unknown after reset | 0 | 0 | | | | | Icarus, model and RTL |
 | routing and rule violations of the controller | 0 | 0 | | | | | stock OpenROAD flow |
@@ -129,7 +129,7 @@ other corners.
 ## Strike immunity
 
 The seu bench (one extracted column slice, 14 further extracted cells, schematic drivers and timing,
-CI run of ffc0836) strikes 50 fC on one node at a time, with the double-exponential current of
+CI run of f1ca7c0) strikes 50 fC on one node at a time, with the double-exponential current of
 10 ps rise and 100 ps fall. Hold strikes land with precharge on and every wordline low. Window
 strikes land between the wordline's rise and sae, on the read cell or on another cell of the same
 column. "Kept" means the struck word is kept, reads back right after a read of the opposite bit,
@@ -154,7 +154,7 @@ and every later read is right; "read right" means the read in progress returned 
 | read window, other cell | qn | 0 | kept, read right | kept, read wrong | kept, read right | kept, read right | kept, read right |
 | read window, other cell | qn | 1 | kept, read right | kept, read right | kept, read right | kept, read right | kept, read right |
 
-A window strike moves the bitline that should stay high by up to 303 mV at sae at tt and 378 mV at
+A window strike moves the bitline that should stay high by up to 308 mV at sae at tt and 374 mV at
 ss, against the same read with no strike. The plot below shows a hold strike on q of the extracted
 cell at tt, made by `make datasheet-plots` in a run of its own.
 
@@ -162,29 +162,39 @@ cell at tt, made by `make datasheet-plots` in a run of its own.
 
 ## Offset before and after trim
 
+Each amplifier's offset is trimmed by 31 units of the kit's smallest cap_cmim (a 1.145 um square,
+about 2.15 fF) on its integrating nodes dn and dp. Bit k moves 2^k units between the two through a
+pair of PMOS switches of 0.15 um times 2^k, onto dn when it is set, so a larger code favours blb.
+The units' top plates share one node, which ten more units take to vss and a precharge device holds
+at vdd while sae is low. A unit then adds about 0.52 fF to its side, and a code step moves about
+1 fF between the sides.
+
 The offset bench (signoff/meisa.toml, extracted slice) runs 20 fixed-seed mismatch samples at
 each corner. For each sample it fires the amplifier once at every code of the controller's search,
 at calibration timing, and then finds the offset at the final code and its neighbours and at codes
-15 and 16, whose mean is the offset before trim. Figures are from the CI run of ffc0836.
+15 and 16, whose mean is the offset before trim. Figures are from the CI run of f1ca7c0.
 
 | Corner | Before trim (mV) | After calibration, largest (mV) | Step next to the code (mV) | Smallest step (mV) | Codes left to the nearer end, least |
 |---|---|---|---|---|---|
-| tt | -4.6 to 10.0 | 1.65 | 1.96 to 2.09 | 1.68 | 10 |
-| ss | -3.8 to 10.4 | 1.52 | 1.19 to 1.28 | 1.09 | 6 |
-| ff | -6.2 to 11.4 | 2.88 | 2.97 to 3.14 | 2.33 | 11 |
-| sf | -3.8 to 10.3 | 1.33 | 1.34 to 1.48 | 1.27 | 7 |
-| fs | -6.5 to 9.3 | 2.19 | 2.16 to 2.28 | 1.79 | 11 |
+| tt | -7.4 to 7.0 | 1.44 | 1.98 to 2.39 | 0.73 | 11 |
+| ss | -4.9 to 7.5 | 1.06 | 0.79 to 1.45 | 0.51 | 6 |
+| ff | -10.0 to 7.2 | 2.88 | 3.51 to 3.85 | 0.41 | 12 |
+| sf | -5.5 to 7.4 | 1.12 | 1.31 to 1.58 | 0.50 | 8 |
+| fs | -9.1 to 6.3 | 2.03 | 1.95 to 2.29 | 1.02 | 10 |
 
 The specification allows 4 mV after calibration at every corner. The search leaves a residual of
-up to one step, which is largest at ff.
+up to one step, which is largest at ff. The weights are not exactly binary on the drawn slice, since
+each bit's switches and wiring add charge that does not scale with the bit, so the steps differ
+from code to code: the step from code 15 to 16 can be much smaller than its neighbours (0.24 mV at
+ff in one sample). The search still ends within one step of the crossing.
 
 ![Sense amplifier offset before trim and after calibration over 20 mismatch samples at each corner](datasheet_offset.png)
 
 ## Read access
 
-At ss, 1.08 V, the read takes 1.31 ns from the clock to the wordline, 0.48 ns from the wordline to
-sae at -40 C, and 0.93 ns from sae to dout, 2.72 ns in all, and 2.75 ns at 125 C (timing bench,
-extracted slice). At tt the model bench's transistor read gives 1.72 ns and the model 1.71 ns.
+At ss, 1.08 V, the read takes 1.31 ns from the clock to the wordline, 0.50 ns from the wordline to
+sae at -40 C, and 0.93 ns from sae to dout, 2.75 ns in all, and 2.75 ns at 125 C (timing bench,
+extracted slice). At tt the model bench's transistor read gives 1.73 ns and the model 1.72 ns.
 Inputs are sampled on the rising edge with the kit's flip-flops, whose setup and hold times apply
 at the pins.
 
@@ -193,9 +203,9 @@ at the pins.
 ## Power
 
 At tt, 1.2 V and 27 C, with reads and writes alternating at 100 MHz after calibration, the macro
-takes 0.474 mW on transistors (active_power, extracted slice and bitcell), and the routed
+takes 0.457 mW on transistors (active_power, extracted slice and bitcell), and the routed
 controller 0.014 mW more (the flow's power report at the activity of the same window, with its
-clock gate closed and sa_out moving a quarter of the cycles). Their sum, 0.488 mW, is held to 0.5 mW
+clock gate closed and sa_out moving a quarter of the cycles). Their sum, 0.471 mW, is held to 0.5 mW
 by a goal of the sign-off configuration.
 
 The split by block comes from the power bench, a copy of the macro's window with one supply for
@@ -222,7 +232,7 @@ the bitlines, the cells and the drawn wiring.
 | Part | Area | Source |
 |---|---|---|
 | bitcell (warh12t) | 42.5 um2 | drawn, bounding box |
-| column slice: two bitcells, precharge and write driver, sense amplifier with trim | 2704 um2 | drawn, bounding box |
+| column slice: two bitcells, precharge and write driver, sense amplifier with trim | 2895 um2 | drawn, bounding box |
 | calibration controller | 12,523 um2 of core at 50% utilisation | routed by the stock OpenROAD flow on sg13g2_stdcell |
 
 The column slice is the only drawn part of the core. The decoder, wordline drivers, timing
@@ -241,22 +251,23 @@ against it. During calibration every rising edge fires all eight columns on equa
 access before ready is ignored. The parameters are read from the file named by the plusarg
 `+meisa_params=FILE`, one `name value` a line:
 
-| Parameter | Unit | At tt, CI run of ffc0836 |
+| Parameter | Unit | At tt, CI run of f1ca7c0 |
 |---|---|---|
-| t_clk_wl | ns | 0.824 |
-| t_wl_sae | ns | 0.373 |
-| t_sae_out | ns | 0.515 |
-| split_rate_mv_per_ns | mV/ns | 1191 |
-| step_mv | mV | 1.86 |
-| untrimmed_mv_0 to untrimmed_mv_7 | mV | 3.96 for each column (no mismatch) |
+| t_clk_wl | ns | 0.825 |
+| t_wl_sae | ns | 0.388 |
+| t_sae_out | ns | 0.508 |
+| split_rate_mv_per_ns | mV/ns | 1190 |
+| step_mv | mV | 1.54 |
+| untrimmed_mv_0 to untrimmed_mv_7 | mV | 0.64 for each column (no mismatch) |
 
 The model bench takes these from block runs at the corner and compares the model's read access
-with a transistor read of a column: 1.712 ns against 1.724 ns at tt, an error of
-0.71 %, against the specification's 15 %. `make calibration-yield` runs 2000 calibrations a
+with a transistor read of a column: 1.721 ns against 1.729 ns at tt, an error of
+0.46 %, against the specification's 15 %. `make calibration-yield` runs 2000 calibrations a
 corner through the model and the controller RTL, with untrimmed offsets drawn from the spread that
-the offset bench found on the extracted slice (mean 3.9 mV and sigma 4.1 mV at ss with a 1.36 mV
-step, 4.3 and 4.6 mV at ff with a 3.2 mV step). Every column ended inside the range, with a largest
-residual of 1.36 mV at ss and 3.20 mV at ff, one step each (the run of 2026-12-24, 1 CPU second).
+the offset bench found on the extracted slice (mean 1.09 mV and sigma 3.31 mV at ss with a 1.45 mV
+step, -0.81 and 4.16 mV at ff with a 3.85 mV step, the largest next to the code). Every column
+ended inside the range, with a largest residual of 1.45 mV at ss and 3.85 mV at ff, one step each
+(the run of 2026-12-25, 1 CPU second).
 
 ## Stability and start-up
 
@@ -277,9 +288,6 @@ latch and every bias is a rail, so no stability or start-up figure applies.
   or judging the macro's power.
 - Read access at ss is 2.72 to 2.75 ns, within the 4 ns limit but above the 2.5 ns that the
   design aimed at; the amplifier takes 0.93 ns from sae to dout there.
-- The drawn slice has an offset of its own of about +4 mV before trim (the mean of the untrimmed
-  offsets above), which uses part of the trim range; the calibrated code still stays at least
-  6 codes from either end of the range.
 - Only the column slice and the bitcell are drawn, and their extraction is capacitance only. The
   decoder, wordline drivers, timing generator and input registers are schematic with estimated
   wire loads, and the 14 further cells of each column are the extracted bitcell.
