@@ -2,7 +2,7 @@
 .subckt sense_amp bl blb sae trim0 trim1 trim2 trim3 trim4 sa_out vdd vss
 
 * tail
-xtail tail sae vss vss sg13_lv_nmos w=5u l=0.13u ng=4 $ a weaker tail integrates longer, which divides the trim step; 5 um keeps the largest step at ff to 3.14 mV over 20 samples
+xtail tail sae vss vss sg13_lv_nmos w=5u l=0.13u ng=4 $ a weaker tail integrates longer, which divides the trim step; at 5 um the largest step next to the code at ff is 3.85 mV over 20 samples on the drawn slice
 
 * input pair
 xinn dn bl tail vss sg13_lv_nmos w=40u l=0.13u ng=16 $ W L = 5.2 um2, the pair's own sigma near 3 mV and low Id/gm for a small step

@@ -9,6 +9,7 @@ planted faults of `signoff/warh12t.toml` and `signoff/column_slice.toml` are pat
 |---|---|---|---|
 | function, function_typical (macro.good_bits) | The generated macro deck at tt (schematic, sense amplifier of the run before the drawn core), with a 40/0.13 um NMOS that pulls the core's sae to ground from 855.2 to 864 ns, the first inverse read (word 1). | ngspice by hand, 22.7 min CPU | macro_check.tcl stops with "no rise through 0.6 between 8.55e-7 and 8.65e-7", since there is no split at sae, so no figure reaches the rows. Counting the reads alone gives 248 good bits, wrong only in that read: the read before it (word 15) left 0x55 and the missed read expected 0xaa. |
 | function, function_typical, calibration (macro bench on trap, xtrtol=7) | The generated macro deck at tt of the CI run of 832bd51 (extracted slice), with the timing generator's sae left unconnected and the core's sae tied to vss for the whole run | ngspice by hand, 2026-12-24 | The run fails: calibration ended on code 0 in every column (the trims read 4 uV at 364 ns), and ngspice stopped with 'timestep too small' at 666.3 ns, which voids the run and so fails every row of the bench. No good_bits figure was reached; the figure-level failure is the earlier record above, on gear. |
+| function, function_typical, calibration (macro bench on trap, xtrtol=4, cap_cmim trim) | The generated macro deck at tt of the CI run of f1ca7c0 (extracted slice), with a 40/0.13 um NMOS that pulls the core's sae to ground from 855.2 to 864 ns, the first inverse read. | ngspice by hand, 24.1 min CPU, then macro_check.tcl on its waves | The run completes (active_mw 0.459), and macro_check.tcl stops with "no rise through 0.6 between 8.55e-7 and 8.65e-7", so the macro rows get no figure and fail. |
 | read_noise_margin_drawn (rnm on the extracted bitcell) | The bitcell's access devices drawn and written at 2.4/0.13 um. | `signoff run signoff/warh12t.toml` on the copy | 74.4 mV against at least 100 mV. |
 | slice_read_write (slice_rw.reads_ok) | The slice bench with din tied to 0. | `signoff run signoff/column_slice.toml` on the copy | 2 reads against at least 4. |
 | lvs of warh12t (planted fault) | `tests/faults/open_bitline_via.patch`: the access devices lose the Via1 that lands them on the bitlines. | the faults check of `signoff/warh12t.toml` | LVS fails. |
