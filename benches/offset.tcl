@@ -166,9 +166,9 @@ proc offset::outputs {separator} {
 }
 
 # Initial conditions for the operating point: the sixteen cells hold a
-# checkerboard, the SR latch holds blb and the middle plates of the trim's stacks
-# sit at vdd, where their precharge devices hold them while sae is low. A plate
-# that the netlist does not name (an unlabelled net of a layout) is left out.
+# checkerboard, the SR latch holds blb and the trim's middle node sits at vdd,
+# where its precharge device holds it while sae is low. A node that the netlist
+# does not name (an unlabelled net of a layout) is left out.
 proc offset::initial {vdd separator netlist} {
     set nodes {}
     for {set cell 0} {$cell < 16} {incr cell} {
@@ -179,7 +179,7 @@ proc offset::initial {vdd separator netlist} {
         }
     }
     lappend nodes "v(sa_out)=0" "v([offset::inner $separator xsense.hold])=$vdd"
-    foreach plate {mid0 mid1 mid2 mid3 mid4} {
+    foreach plate {mid} {
         set name [expr {$separator eq "." ? $plate : "xsense_xtrim_$plate"}]
         if {[regexp -- "\\m$name\\M" $netlist]} {
             lappend nodes "v([offset::inner $separator xsense.xtrim.$plate])=$vdd"

@@ -1,7 +1,7 @@
 * The cells of bench offset
 .subckt trim_array dn dp trim0 trim1 trim2 trim3 trim4 sae vdd vss
-xcu0_0 mid0 top0 cap_cmim w=1.145u l=1.145u
-xcl0_0 mid0 vss cap_cmim w=1.145u l=1.145u
+xcb0_0 mid top0 cap_cmim w=1.145u l=1.145u
+xcm0 mid vss cap_cmim w=1.145u l=1.145u
 .ends trim_array
 .subckt sense_amp bl blb sae trim0 trim1 trim2 trim3 trim4 sa_out vdd vss
 xtrim dn dp trim0 trim1 trim2 trim3 trim4 sae vdd vss trim_array
